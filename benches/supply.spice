@@ -1,0 +1,18 @@
+supply  supply current of haapole active and in power-down
+.include spice/ta2.spice
+.include spice/ddta.spice
+.include spice/haapole_core.spice
+.include spice/haapole.spice
+.param s1=1 s2=0 s3=0 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1
+.include benches/fixture.spice
+ven en_drv 0 pwl(0 0 1m 0 1.00001m {vdig})
+ren en_drv en 1k
+vsig pre vcm dc 0
+
+.control
+set num_threads=1
+tran 5u 4m
+let idd = -i(vdd)
+wrdata supply_tran.txt idd v(vdd)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Trim search, measurements and error model of the haapole filter macro."""

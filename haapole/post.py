@@ -1,0 +1,196 @@
+# ------------------------------------------------------------------------
+# post.py  figures of the transistor benches from their data files
+# ------------------------------------------------------------------------
+"""Run as `python3 -m haapole.post BENCH` after a bench deck; reads the
+deck's wrdata files in $SIGNOFF_DIR and prints `name = value` lines."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from haapole import measure
+
+POLE_NOMINAL_HZ = 500.0
+
+
+def _path(folder, name):
+    return os.path.join(folder, name)
+
+
+# ------------------------------------------------------------------------
+# func
+# ------------------------------------------------------------------------
+
+def func(folder):
+    freq, (vo1, vo2) = measure.read_complex(_path(folder, "func_ac.txt"), 2)
+    pole = measure.pole_3db(freq, vo1)
+    slope = measure.slope_db_per_decade(freq, vo1, 4 * POLE_NOMINAL_HZ, 40 * POLE_NOMINAL_HZ)
+
+    sweep, current = measure.read_columns(_path(folder, "func_ta2.txt"), 2)
+    gm2 = abs(np.polyfit(sweep, current, 1)[0])
+    bias, current = measure.read_columns(_path(folder, "func_r1.txt"), 2)
+    r1 = abs(1.0 / np.polyfit(bias, current, 1)[0])
+
+    low = 4 * freq[0]
+    gain = abs(measure.gain_at(freq, vo2, low) / measure.gain_at(freq, vo1, low))
+    return {
+        "lp_pole_hz": pole,
+        "lp_slope_db_dec": slope,
+        "vo2_gain": gain,
+        "gm2_r1": gm2 * r1,
+        "vo2_gain_error_pct": 100 * abs(gain / (gm2 * r1) - 1),
+    }
+
+
+# ------------------------------------------------------------------------
+# modes
+# ------------------------------------------------------------------------
+
+MODES = {
+    # name: (kind, sign)
+    "lp_plus": ("lowpass", +1), "lp_minus": ("lowpass", -1),
+    "hp_plus": ("highpass", +1), "hp_minus": ("highpass", -1),
+    "ap_plus": ("allpass", -1), "ap_minus": ("allpass", +1),
+}
+LOW_HZ, HIGH_HZ = 5.0, 10e3
+PASS_DB, STOP_DB, PHASE_DEG = 1.0, -12.0, 30.0
+
+
+def _sign_matches(gain, sign):
+    """True where the phase lies within PHASE_DEG of 0 (sign +1) or 180 degrees (sign -1)."""
+    phase = math.degrees(math.atan2(gain.imag, gain.real))
+    target = 0.0 if sign > 0 else 180.0
+    return abs((phase - target + 180.0) % 360.0 - 180.0) <= PHASE_DEG
+
+
+def classify(freq, gain, kind, sign):
+    """True when a response is of the kind and sign named.
+
+    The sign of an all-pass is its sign at low frequency (AP+ reads -1 there)."""
+    low = measure.gain_at(freq, gain, LOW_HZ)
+    high = measure.gain_at(freq, gain, HIGH_HZ)
+    middle = measure.gain_at(freq, gain, POLE_NOMINAL_HZ)
+    db = lambda value: 20 * math.log10(abs(value))
+    if kind == "lowpass":
+        return abs(db(low)) <= PASS_DB and db(high) <= STOP_DB and _sign_matches(low, sign)
+    if kind == "highpass":
+        return abs(db(high)) <= PASS_DB and db(low) <= STOP_DB and _sign_matches(high, sign)
+    if kind == "allpass":
+        flat = all(abs(db(value)) <= PASS_DB for value in (low, middle, high))
+        return flat and _sign_matches(low, sign) and _sign_matches(high, -sign)
+    raise measure.MeasureError(f"unknown response {kind}")
+
+
+def modes(folder):
+    figures, passed = {}, 0
+    for name, (kind, sign) in MODES.items():
+        freq, (gain,) = measure.read_complex(_path(folder, f"modes_{name}.txt"), 1)
+        good = classify(freq, gain, kind, sign)
+        figures[f"{name}_ok"] = int(good)
+        passed += good
+    figures["passed"] = passed
+    return figures
+
+
+# ------------------------------------------------------------------------
+# wakeup
+# ------------------------------------------------------------------------
+
+RELEASE_S = 1.1e-3
+SETTLE_SHARE = 0.01
+PROBES = ("x", "w1")
+
+
+def _settle(path):
+    columns = measure.read_columns(path, 2 * (2 + len(PROBES)))
+    time, (vo1, vcm, *probes) = columns[0], columns[1::2]
+    out = vo1 - vcm
+    final = measure.average(time, out, time[-1] - 0.2e-3, time[-1])
+    settle = measure.settle_time(time, out, RELEASE_S, final, SETTLE_SHARE * abs(final))
+    at_release = {name: float(np.interp(RELEASE_S, time, probe - vcm)) * 1e3 for name, probe in zip(PROBES, probes)}
+    at_release["vo1"] = float(np.interp(RELEASE_S, time, out)) * 1e3
+    return settle * 1e3, at_release
+
+
+def wakeup(folder):
+    figures = {}
+    settle_op, release_op = _settle(_path(folder, "wakeup_op.txt"))
+    settle_ramp, _ = _settle(_path(folder, "wakeup_ramp.txt"))
+    figures["settle_ms"] = max(settle_op, settle_ramp)
+    figures["settle_op_ms"] = settle_op
+    figures["settle_ramp_ms"] = settle_ramp
+    for name, value in release_op.items():
+        figures[f"{name}_at_release_mv"] = value
+    return figures
+
+
+# ------------------------------------------------------------------------
+# supply
+# ------------------------------------------------------------------------
+
+POWERDOWN_WINDOW = (0.6e-3, 0.95e-3)
+ACTIVE_WINDOW = (3.5e-3, 3.95e-3)
+
+
+def supply(folder):
+    columns = measure.read_columns(_path(folder, "supply_tran.txt"), 4)
+    time, current, voltage = columns[0], columns[1], columns[3]
+    powerdown = measure.average(time, current, *POWERDOWN_WINDOW)
+    active = measure.average(time, current * voltage, *ACTIVE_WINDOW)
+    return {"active_uw": active * 1e6, "pd_na": powerdown * 1e9}
+
+
+# ------------------------------------------------------------------------
+# thd
+# ------------------------------------------------------------------------
+
+def thd(folder):
+    columns = measure.read_columns(_path(folder, "thd_tran.txt"), 4)
+    figures = {}
+    for name, values in (("vo1", columns[1]), ("vo2", columns[3])):
+        total, second, third = measure.distortion_dbc(measure.harmonics(columns[0], values, 50.0, 2))
+        figures[f"{name}_dbc"] = total
+        figures[f"{name}_hd2_dbc"] = second
+        figures[f"{name}_hd3_dbc"] = third
+    return figures
+
+
+# ------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------
+
+LOOPS = ("ddcc1", "ddcc2", "vcm_active", "vcm_powerdown")
+
+
+def loop(folder):
+    figures = {}
+    for name in LOOPS:
+        freq, (gain,) = measure.read_complex(_path(folder, f"loop_{name}.txt"), 1)
+        unity, margin = measure.loop_margin(freq, gain)
+        figures[f"{name}_pm_deg"] = margin
+        figures[f"{name}_ugf_hz"] = unity
+    return figures
+
+
+BENCHES = {"func": func, "modes": modes, "wakeup": wakeup, "supply": supply, "thd": thd, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m haapole.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (OSError, measure.MeasureError, ValueError) as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

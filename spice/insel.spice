@@ -1,0 +1,92 @@
+* ------------------------------------------------------------------------
+* insel.spice  input selector with break-before-make drivers
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Gates
+* ------------------------------------------------------------------------
+* Regular-threshold devices throughout, so the logic adds little leakage at
+* fast_hot. The first inverter of each pin takes a gate level up to 1.8 V.
+
+.subckt insel_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends insel_inv
+
+.subckt insel_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends insel_nand2
+
+.subckt insel_nor2 a b y vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends insel_nor2
+
+* ------------------------------------------------------------------------
+* Transmission gate
+* ------------------------------------------------------------------------
+* lvt devices, 40 um each: 90 kOhm at vcm, ss, 0 C and 0.85 V, so the
+* switch adds under 0.3 degrees of phase to a 15 pF CB at 500 Hz.
+
+.subckt insel_tgate a b on off vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+.ends insel_tgate
+
+* ------------------------------------------------------------------------
+* One input
+* ------------------------------------------------------------------------
+* The cross-coupled NOR pair makes the two switch drives non-overlapping:
+* each side can rise only after the other has fallen.
+
+.subckt insel_channel vin s sb out vdd vcm vss
+xnor_vin sb to_vcm  to_vin vdd vss insel_nor2
+xnor_vcm s  to_vin  to_vcm vdd vss insel_nor2
+xinv_vin to_vin to_vin_b vdd vss insel_inv
+xinv_vcm to_vcm to_vcm_b vdd vss insel_inv
+xtg_vin vin out to_vin to_vin_b vdd vss insel_tgate
+xtg_vcm vcm out to_vcm to_vcm_b vdd vss insel_tgate
+* wire estimate
+cwire out vss 20f
+.ends insel_channel
+
+* ------------------------------------------------------------------------
+* Selector
+* ------------------------------------------------------------------------
+
+.subckt insel vin sel4 sel3 sel2 sel1 en in1 in2 in3 in4 vdd vcm vss
+
+* pin buffers
+xbuf_en en en_b vdd vss insel_inv
+xbuf_en2 en_b en_i vdd vss insel_inv
+xbuf_1 sel1 sel1_b vdd vss insel_inv
+xbuf_2 sel2 sel2_b vdd vss insel_inv
+xbuf_3 sel3 sel3_b vdd vss insel_inv
+xbuf_4 sel4 sel4_b vdd vss insel_inv
+
+* sel and en
+* s_b = not (sel and en), so every input falls back to vcm in power-down
+xand_1 sel1_i en_i s1_b vdd vss insel_nand2
+xand_2 sel2_i en_i s2_b vdd vss insel_nand2
+xand_3 sel3_i en_i s3_b vdd vss insel_nand2
+xand_4 sel4_i en_i s4_b vdd vss insel_nand2
+xinv_1 sel1_b sel1_i vdd vss insel_inv
+xinv_2 sel2_b sel2_i vdd vss insel_inv
+xinv_3 sel3_b sel3_i vdd vss insel_inv
+xinv_4 sel4_b sel4_i vdd vss insel_inv
+xs_1 s1_b s1 vdd vss insel_inv
+xs_2 s2_b s2 vdd vss insel_inv
+xs_3 s3_b s3 vdd vss insel_inv
+xs_4 s4_b s4 vdd vss insel_inv
+
+* switches
+xch_1 vin s1 s1_b in1 vdd vcm vss insel_channel
+xch_2 vin s2 s2_b in2 vdd vcm vss insel_channel
+xch_3 vin s3 s3_b in3 vdd vcm vss insel_channel
+xch_4 vin s4 s4_b in4 vdd vcm vss insel_channel
+.ends insel

@@ -1,0 +1,191 @@
+# ------------------------------------------------------------------------
+# test_measure.py  known answers for the waveform measurements
+# ------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from haapole import measure, post
+
+FREQ = np.logspace(0, 5, 101)
+
+
+def lowpass(pole, sign=1):
+    return sign / (1 + 1j * FREQ / pole)
+
+
+def highpass(pole, sign=1):
+    return sign * (1j * FREQ / pole) / (1 + 1j * FREQ / pole)
+
+
+def allpass(pole, sign=1):
+    return sign * (1 - 1j * FREQ / pole) / (1 + 1j * FREQ / pole)
+
+
+# ------------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pole", [250.0, 500.0, 1000.0])
+def test_pole_of_single_pole(pole):
+    assert measure.pole_3db(FREQ, lowpass(pole)) == pytest.approx(pole, rel=0.01)
+    assert measure.pole_3db_highpass(FREQ, highpass(pole)) == pytest.approx(pole, rel=0.01)
+
+
+def test_pole_ignores_sign_and_scale():
+    assert measure.pole_3db(FREQ, 0.5 * lowpass(500.0, -1)) == pytest.approx(500.0, rel=0.01)
+
+
+def test_pole_without_crossing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.pole_3db(FREQ, np.ones_like(FREQ))
+
+
+def test_slope_of_single_pole():
+    exact = 20 * math.log10(math.hypot(1, 4) / math.hypot(1, 40))
+    assert measure.slope_db_per_decade(FREQ, lowpass(500.0), 2e3, 20e3) == pytest.approx(exact, abs=0.05)
+
+
+def test_slope_of_two_poles_is_twice():
+    two = lowpass(500.0) ** 2
+    assert measure.slope_db_per_decade(FREQ, two, 20e3, 80e3) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_gain_outside_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at(FREQ, lowpass(500.0), 1e6)
+
+
+def test_allpass_quadrature():
+    assert measure.phase_crossing(FREQ, allpass(500.0, -1), 90.0) == pytest.approx(500.0, rel=0.005)
+    assert measure.phase_crossing(FREQ, allpass(620.0, -1), 90.0) == pytest.approx(620.0, rel=0.005)
+
+
+def test_loop_margin_two_poles():
+    dc, first, second = 1000.0, 10.0, 1e4
+    freq = np.logspace(0, 6, 601)
+    loop = dc / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    unity = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    found_unity, found_margin = measure.loop_margin(freq, loop)
+    assert found_unity == pytest.approx(unity, rel=0.02)
+    assert found_margin == pytest.approx(margin, abs=1.0)
+    assert 45 < found_margin < 60
+
+
+def test_loop_margin_inverted_sign_is_not_a_margin():
+    freq = np.logspace(0, 6, 601)
+    loop = 100.0 / (1 + 1j * freq / 1e3)
+    _, margin = measure.loop_margin(freq, loop)
+    _, flipped = measure.loop_margin(freq, -loop)
+    assert margin == pytest.approx(90.0, abs=1.0)
+    assert flipped != pytest.approx(margin, abs=10.0)
+
+
+def test_loop_below_unity_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margin(FREQ, 0.5 * lowpass(10.0))
+
+
+# ------------------------------------------------------------------------
+# Time domain
+# ------------------------------------------------------------------------
+
+def test_settle_of_exponential():
+    tau = 318e-6
+    time = np.linspace(0, 5e-3, 50001)
+    start = 1e-3
+    value = np.where(time < start, 0.0, 0.05 * (1 - np.exp(-(time - start) / tau)))
+    settle = measure.settle_time(time, value, start, 0.05, 0.01 * 0.05)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_from_above_and_below_alike():
+    tau = 100e-6
+    time = np.linspace(0, 2e-3, 20001)
+    rising = 1 - np.exp(-time / tau)
+    falling = 1 + np.exp(-time / tau)
+    assert measure.settle_time(time, rising, 0, 1.0, 0.01) == pytest.approx(measure.settle_time(time, falling, 0, 1.0, 0.01), rel=1e-3)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time, 0, 0.0, 1e-6)
+
+
+def test_average_of_known_wave():
+    time = np.linspace(0, 2e-3, 2001)
+    assert measure.average(time, 3 + np.sin(2 * math.pi * 1e3 * time), 0, 2e-3) == pytest.approx(3.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, time, 0, 3e-3)
+
+
+def test_harmonics_of_known_distortion():
+    time = np.linspace(0, 60e-3, 6001)
+    phase = 2 * math.pi * 50 * time
+    wave = 0.05 * np.sin(phase) + 0.0005 * np.sin(2 * phase + 0.3) + 0.00005 * np.cos(3 * phase)
+    amplitudes = measure.harmonics(time, wave, 50.0, 2)
+    assert amplitudes[0] == pytest.approx(0.05, rel=1e-3)
+    thd, second, third = measure.distortion_dbc(amplitudes)
+    assert second == pytest.approx(-40.0, abs=0.1)
+    assert third == pytest.approx(-60.0, abs=0.5)
+    assert thd == pytest.approx(20 * math.log10(math.hypot(0.01, 0.001)), abs=0.1)
+
+
+def test_harmonics_need_the_cycles():
+    time = np.linspace(0, 10e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time, np.sin(2 * math.pi * 50 * time), 50.0, 2)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([-7.0, 3.0]) == -7.0
+    assert measure.worst([3.0, -7.0]) == -7.0
+    assert measure.worst([2.0, 5.0]) == measure.worst([5.0, 2.0]) == 5.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# ------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 1.0  2.0\n 3.0 4.0\n")
+    assert measure.read_columns(path, 2)[1].tolist() == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", ["1.0 2.0\n3.0 x\n", "1.0 2.0\n3.0\n", "1.0 nan\n2.0 3.0\n", "1.0 2.0\n", ""])
+def test_garbled_columns_fail(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+
+
+# ------------------------------------------------------------------------
+# Response classes
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(post.MODES))
+def test_each_mode_is_recognised(name):
+    kind, sign = post.MODES[name]
+    shape = {"lowpass": lowpass, "highpass": highpass, "allpass": allpass}[kind]
+    gain = shape(500.0, sign)
+    assert post.classify(FREQ, gain, kind, sign)
+    assert not post.classify(FREQ, -gain, kind, sign)
+
+
+def test_wrong_kind_is_refused():
+    assert not post.classify(FREQ, lowpass(500.0), "highpass", 1)
+    assert not post.classify(FREQ, highpass(500.0), "lowpass", 1)
+    assert not post.classify(FREQ, lowpass(500.0), "allpass", 1)
