@@ -10,9 +10,10 @@ ven en_drv 0 {vdig}
 ren en_drv en 1k
 vsig pre vcm dc 0 ac 1
 
-* TA2 alone, out held at its vcm, for gm2
+* TA2 alone, out held at its vcm, for gm2 in band (the bulk dividers
+* are capacitive in band but set by the pseudo-resistors at DC)
 vcm_probe cm_probe 0 {0.55*vdd}
-vin_probe in_probe cm_probe dc 0
+vin_probe in_probe cm_probe dc 0 ac 1
 vout_probe out_probe cm_probe dc 0
 bset_probe vdd set_probe i = iset_nominal*(temper + 273.15)/300.15
 xta2_probe in_probe cm_probe out_probe set_probe vdd vdd cm_probe 0 ta2
@@ -27,10 +28,9 @@ op
 ac dec 20 1 100k
 let h1 = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
 let h2 = (v(vo2) - v(vcm))/(v(pre) - v(vcm))
-wrdata func_ac.txt h1 h2
-dc vin_probe -5m 5m 1m
-wrdata func_ta2.txt i(vout_probe)
-dc vr1_probe 0 0.1 0.05
+let gm2 = i(vout_probe)
+wrdata func_ac.txt h1 h2 gm2
+dc vr1_probe 0 0.1 0.1
 wrdata func_r1.txt i(vr1_probe)
 .endc
 .end

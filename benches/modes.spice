@@ -11,31 +11,65 @@ vsig pre vcm dc 0 ac 1
 
 .control
 set num_threads=1
-* LP+ 0001, LP- 0010, HP+ 0100, HP- 1000, AP+ 0110, AP- 1001
-foreach mode lp_plus lp_minus hp_plus hp_minus ap_plus ap_minus
-  if $mode eq 'lp_plus'
-    alterparam s1=1 s2=0 s3=0 s4=0
-  end
-  if $mode eq 'lp_minus'
-    alterparam s1=0 s2=1 s3=0 s4=0
-  end
-  if $mode eq 'hp_plus'
-    alterparam s1=0 s2=0 s3=1 s4=0
-  end
-  if $mode eq 'hp_minus'
-    alterparam s1=0 s2=0 s3=0 s4=1
-  end
-  if $mode eq 'ap_plus'
-    alterparam s1=0 s2=1 s3=1 s4=0
-  end
-  if $mode eq 'ap_minus'
-    alterparam s1=1 s2=0 s3=0 s4=1
-  end
-  reset
-  op
-  ac dec 10 1 100k
-  let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
-  wrdata modes_$mode.txt h
-end
+* LP+, sel 0001
+alterparam s1=1
+alterparam s2=0
+alterparam s3=0
+alterparam s4=0
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_lp_plus.txt h
+* LP-, sel 0010
+alterparam s1=0
+alterparam s2=1
+alterparam s3=0
+alterparam s4=0
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_lp_minus.txt h
+* HP+, sel 0100
+alterparam s1=0
+alterparam s2=0
+alterparam s3=1
+alterparam s4=0
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_hp_plus.txt h
+* HP-, sel 1000
+alterparam s1=0
+alterparam s2=0
+alterparam s3=0
+alterparam s4=1
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_hp_minus.txt h
+* AP+, sel 0110
+alterparam s1=0
+alterparam s2=1
+alterparam s3=1
+alterparam s4=0
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_ap_plus.txt h
+* AP-, sel 1001
+alterparam s1=1
+alterparam s2=0
+alterparam s3=0
+alterparam s4=1
+reset
+op
+ac dec 10 1 100k
+let h = (v(vo1) - v(vcm))/(v(pre) - v(vcm))
+wrdata modes_ap_minus.txt h
 .endc
 .end

@@ -11,6 +11,8 @@ vsig pre vcm dc 0
 
 .control
 set num_threads=1
+* Gear integration: the trapezoidal rule rings on the gated bias mirrors
+option method=gear
 tran 5u 4m
 let idd = -i(vdd)
 wrdata supply_tran.txt idd v(vdd)

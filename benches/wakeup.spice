@@ -12,13 +12,16 @@ vsig pre vcm dc 50m
 
 .control
 set num_threads=1
+* Gear integration: the trapezoidal rule rings on the gated bias mirrors
+option method=gear
 * from the power-down operating point
 tran 2u 5m
-wrdata wakeup_op.txt v(vo1) v(vcm) v(xdut.x) v(xdut.xcore.w1)
+wrdata wakeup_op.txt v(vo1) v(vcm) v(xdut.x) v(xdut.xcore.w1) v(xdut.xcore.xddta1.xddcc.wp) v(xdut.xcore.xddta1.xddcc.wn)
 * first release after a 100 us supply ramp and 1 ms in power-down
 alterparam supply_start=0
 reset
+option method=gear
 tran 2u 5m uic
-wrdata wakeup_ramp.txt v(vo1) v(vcm) v(xdut.x) v(xdut.xcore.w1)
+wrdata wakeup_ramp.txt v(vo1) v(vcm) v(xdut.x) v(xdut.xcore.w1) v(xdut.xcore.xddta1.xddcc.wp) v(xdut.xcore.xddta1.xddcc.wn)
 .endc
 .end

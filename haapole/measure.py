@@ -95,15 +95,27 @@ def phase_crossing(freq, gain, degrees):
 
 
 def loop_margin(freq, loop_gain):
-    """Unity-gain frequency and phase margin of a loop gain T, which is near 0 degrees at low frequency."""
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below 1 at the lowest frequency")
-    unity = _crossing(freq, np.log(magnitude), 0.0, rising=False)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360 * round(phase[0] / 360)
-    at_unity = np.interp(math.log(unity), np.log(freq), phase)
-    return unity, 180 + at_unity
+    """Unity-gain frequency and phase margin of a loop gain T (negative feedback has T near 0 degrees).
+
+    A loop broken beside an outer loop can cross unity more than once: the
+    unity-gain frequency is the highest crossing and the margin the worst
+    of all crossings."""
+    magnitude = np.log(np.abs(loop_gain))
+    phase = np.degrees(np.angle(loop_gain))
+    if magnitude[0] > 0 and abs(phase[0]) > 90:
+        raise MeasureError("the loop is positive feedback at the lowest frequency")
+    crossings, margins = [], []
+    for index in range(1, len(freq)):
+        if (magnitude[index - 1] > 0) != (magnitude[index] > 0):
+            share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+            log_f = math.log(freq[index - 1]) + share * (math.log(freq[index]) - math.log(freq[index - 1]))
+            turn = loop_gain[index] / loop_gain[index - 1]
+            angle = phase[index - 1] + share * math.degrees(math.atan2(turn.imag, turn.real))
+            crossings.append(math.exp(log_f))
+            margins.append(180 - abs((angle + 180) % 360 - 180))
+    if not crossings:
+        raise MeasureError("the loop gain never crosses unity")
+    return crossings[-1], min(margins)
 
 
 # ------------------------------------------------------------------------

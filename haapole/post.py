@@ -24,17 +24,16 @@ def _path(folder, name):
 # ------------------------------------------------------------------------
 
 def func(folder):
-    freq, (vo1, vo2) = measure.read_complex(_path(folder, "func_ac.txt"), 2)
+    freq, (vo1, vo2, ta2) = measure.read_complex(_path(folder, "func_ac.txt"), 3)
     pole = measure.pole_3db(freq, vo1)
     slope = measure.slope_db_per_decade(freq, vo1, 4 * POLE_NOMINAL_HZ, 40 * POLE_NOMINAL_HZ)
 
-    sweep, current = measure.read_columns(_path(folder, "func_ta2.txt"), 2)
-    gm2 = abs(np.polyfit(sweep, current, 1)[0])
     bias, current = measure.read_columns(_path(folder, "func_r1.txt"), 2)
     r1 = abs(1.0 / np.polyfit(bias, current, 1)[0])
 
     low = 4 * freq[0]
     gain = abs(measure.gain_at(freq, vo2, low) / measure.gain_at(freq, vo1, low))
+    gm2 = abs(measure.gain_at(freq, ta2, low))
     return {
         "lp_pole_hz": pole,
         "lp_slope_db_dec": slope,
@@ -54,7 +53,7 @@ MODES = {
     "hp_plus": ("highpass", +1), "hp_minus": ("highpass", -1),
     "ap_plus": ("allpass", -1), "ap_minus": ("allpass", +1),
 }
-LOW_HZ, HIGH_HZ = 5.0, 10e3
+LOW_HZ, HIGH_HZ = 5.0, 5e3
 PASS_DB, STOP_DB, PHASE_DEG = 1.0, -12.0, 30.0
 
 
@@ -100,7 +99,7 @@ def modes(folder):
 
 RELEASE_S = 1.1e-3
 SETTLE_SHARE = 0.01
-PROBES = ("x", "w1")
+PROBES = ("x", "w1", "ddcc1_wp", "ddcc1_wn")
 
 
 def _settle(path):

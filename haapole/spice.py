@@ -66,7 +66,7 @@ class Session:
         array = (ctypes.c_char_p * len(lines))(*lines)
         self._errors = []
         if self._lib.ngSpice_Circ(array) != 0 or self._errors:
-            raise SpiceError("the deck did not load: " + " | ".join(self._errors or self.log[-5:]))
+            raise SpiceError("the deck did not load: " + " | ".join(self.log[-12:]))
 
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")

@@ -76,7 +76,7 @@ def deck(header, netlist, root):
         f".include {header}",
         f".include {netlist}",
         *[f".include {root}/spice/{name}.spice" for name in ("ta2", "ddta", "haapole_core", "haapole")],
-        ".param s1=0 s2=1 s3=1 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0",
+        ".param s1=0 s2=1 s3=1 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1",
         f".include {root}/benches/fixture.spice",
         "ven en_drv 0 {vdig}",
         "ren en_drv en 1k",

@@ -1,15 +1,10 @@
 * ------------------------------------------------------------------------
 * ddcc.spice  multiple-input bulk-driven DDCC front end
 * ------------------------------------------------------------------------
-* w = yp1 + yp2 - yn1 - yn2 about vcm. Parameters:
-*   cb   CB of each of the six input capacitors (pF)
-*   kin  current of each input branch over the bias port current
-*   k2   second-stage current over the bias port current
-*   cc   Miller capacitor (pF)
-*   rz   nulling resistor (MOhm)
-
 .subckt ddcc yp1 yp2 yn1 yn2 w bias en vdd vcm vss
-+ params: cb=15 kin=10 k2=6.5 cc=1.5 rz=1
++ params: cb=15 kin=10 k2=6.5 cc=1 rz=1.5
+* cb and cc are in pF and rz in MOhm. kin and k2 are the currents of one
+* input branch and of xm10 over the bias port current.
 
 * ------------------------------------------------------------------------
 * enable buffer
@@ -25,21 +20,14 @@ xen4  eni enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd
 * ------------------------------------------------------------------------
 xb0a  bias bias vss vss sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 xb0b  bias bias vss vss sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
-* half-size copies: each internal branch runs at half the port current
+* replica sink at half the port current
 xb1   rep  bias vss vss sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* pair gate replica, 1/(2 kin) of one input device
+* pair gate replica, near 1/(2 kin) of one input device; the extra width
+* offsets the input wells sitting a few mV below vcm
 xrep  rep  gate vcm vcm sky130_fd_pr__pfet_01v8_lvt w={208/kin} l=1.25
 + ad={60/kin} as={60/kin} pd={2*(208/kin+0.29)} ps={2*(208/kin+0.29)}
 xrsw  rep  eni  gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-* second-stage reference, 1/40 of one input branch and its load, so the
-* second-stage current tracks the input stage at every corner
-xmd   dd   gate vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmdn  dd   dd   vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=5 ad=1.22 as=1.22 pd=8.98 ps=8.98
-xb3   pbias dd  vss vss sky130_fd_pr__nfet_01v8_lvt w={84/kin} l=5
-+ ad={24.4/kin} as={24.4/kin} pd={2*(84/kin+0.29)} ps={2*(84/kin+0.29)}
-xp0   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ------------------------------------------------------------------------
 * input stage
@@ -61,11 +49,36 @@ xm8   d2   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=5  ad=20.9 as=20.9 pd
 * ------------------------------------------------------------------------
 * second stage
 * ------------------------------------------------------------------------
-* same density as the diode loads, so the systematic offset cancels
-xm10  w    d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={153*k2/kin} l=5
-+ ad={44.4*k2/kin} as={44.4*k2/kin} pd={2*(153*k2/kin+0.29)} ps={2*(153*k2/kin+0.29)}
-xm9   w    pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={12.9*k2} l=4
-+ ad={3.74*k2} as={3.74*k2} pd={2*(12.9*k2+0.29)} ps={2*(12.9*k2+0.29)}
+* The non-tailed pair weighs y- by m at either drain alone, so the output
+* takes d1 - d2: xm11 copies d2 at one fifth scale into the xm12 mirror.
+* xm10 and xm11 run at the density of the diode loads, so the stage biases
+* itself from the input stage and its systematic offset cancels.
+xm10  x10  d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={168*k2/kin} l=5
++ ad={48.7*k2/kin} as={48.7*k2/kin} pd={2*(168*k2/kin+0.29)} ps={2*(168*k2/kin+0.29)}
+xm10c w    casc x10 vss sky130_fd_pr__nfet_01v8_lvt w={67*k2/kin} l=2
++ ad={19.4*k2/kin} as={19.4*k2/kin} pd={2*(67*k2/kin+0.29)} ps={2*(67*k2/kin+0.29)}
+xm11  x11  d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={33.6*k2/kin} l=5
++ ad={9.74*k2/kin} as={9.74*k2/kin} pd={2*(33.6*k2/kin+0.29)} ps={2*(33.6*k2/kin+0.29)}
+xm11c mir  casc x11 vss sky130_fd_pr__nfet_01v8_lvt w={13.4*k2/kin} l=2
++ ad={3.89*k2/kin} as={3.89*k2/kin} pd={2*(13.4*k2/kin+0.29)} ps={2*(13.4*k2/kin+0.29)}
+* L = 8 for output resistance
+xm12  mir  mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={5.2*k2} l=8
++ ad={1.51*k2} as={1.51*k2} pd={2*(5.2*k2+0.29)} ps={2*(5.2*k2+0.29)}
+xm9   w    mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={26*k2} l=8
++ ad={7.54*k2} as={7.54*k2} pd={2*(26*k2+0.29)} ps={2*(26*k2+0.29)}
+
+* cascode bias from the port, not from xm12: a bias taken from the
+* mirror it cascodes has a second, zero-current operating point.
+* The lower device sits at the density of xm10, the upper one at 1/16 the
+* density of xm10c, so xm10 keeps about 3 nVt less than the diode drop.
+* cascode reference at a quarter of the port current
+xb2   pref bias vss vss sky130_fd_pr__nfet_01v8 w=4  l=16   ad=1.16  as=1.16  pd=8.58 ps=8.58
+xp0   pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xmcp  casc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xmcb  casc casc cbot vss sky130_fd_pr__nfet_01v8_lvt w={268/kin} l=2
++ ad={77.7/kin} as={77.7/kin} pd={2*(268/kin+0.29)} ps={2*(268/kin+0.29)}
+xmca  cbot cbot vss vss sky130_fd_pr__nfet_01v8_lvt w={42/kin} l=5
++ ad={12.2/kin} as={12.2/kin} pd={2*(42/kin+0.29)} ps={2*(42/kin+0.29)}
 
 * Miller compensation
 xcc   mill w   sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cc)} l={sqrt(500*cc)}
@@ -83,10 +96,12 @@ xrp3  vcm  wp  wp pseudores
 
 xcn1  wn   yn1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
 xcn2  wn   yn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcn3  wn   w   sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcn3  wn   loop_in sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
 xrn1  yn1  wn  wn pseudores
 xrn2  yn2  wn  wn pseudores
-xrn3  w    wn  wn pseudores
+xrn3  loop_in wn wn pseudores
+* loop-gain probe, 0 V
+vloop w loop_in dc 0 ac 0
 
 * well to substrate, about 1000 um2 around the device and its pseudo-resistors
 xdp   vss  wp  sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
@@ -96,11 +111,17 @@ xdn   vss  wn  sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
 * power-down
 * ------------------------------------------------------------------------
 xsb   bias enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsp   pbias eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsp   mir  eni vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc   casc enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsr   pref eni vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pair gates go above vcm, because lvt devices at zero Vsg still conduct at fast_hot
 xsg   gate eni vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5    ad=0.58  as=0.58  pd=4.58 ps=4.58
 xsd1  d1   enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsd2  d2   enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* supply header of the PMOS mirrors, because xm9 at zero Vsg leaks several
+* nA into the output clamp at fast_hot
+xhdr  vsw  enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 
 * output clamp
 xswn  w    enb vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -75,13 +75,27 @@ def test_loop_margin_two_poles():
     assert 45 < found_margin < 60
 
 
-def test_loop_margin_inverted_sign_is_not_a_margin():
+def test_positive_feedback_is_refused():
     freq = np.logspace(0, 6, 601)
     loop = 100.0 / (1 + 1j * freq / 1e3)
     _, margin = measure.loop_margin(freq, loop)
-    _, flipped = measure.loop_margin(freq, -loop)
     assert margin == pytest.approx(90.0, abs=1.0)
-    assert flipped != pytest.approx(margin, abs=10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margin(freq, -loop)
+
+
+def test_loop_crossing_twice_takes_the_worst():
+    freq = np.logspace(0, 7, 1401)
+    s = 1j * freq
+    loop = 30.0 * (s / 1e3) / (1 + s / 1e3) / (1 + s / 3e3) / (1 + s / 3e4) / (1 + s / 1e5)
+    unity, margin = measure.loop_margin(freq, loop)
+    upper = freq[np.nonzero(np.abs(loop) > 1)[0][-1]]
+    assert unity == pytest.approx(upper, rel=0.02)
+    low = freq[np.nonzero(np.abs(loop) > 1)[0][0]]
+    phase_low = np.degrees(np.angle(loop[np.nonzero(np.abs(loop) > 1)[0][0]]))
+    phase_high = np.degrees(np.angle(loop[np.nonzero(np.abs(loop) > 1)[0][-1]]))
+    assert low < 1e3 < unity
+    assert margin == pytest.approx(min(180 - abs(phase_low), 180 - abs(phase_high)), abs=1.5)
 
 
 def test_loop_below_unity_fails():
