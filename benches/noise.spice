@@ -11,13 +11,14 @@ vsig pre vcm dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 * KLU breaks .noise, so the default solver stays
-noise v(vo1, vcm) vsig dec 20 0.5 500
+noise v(vo1, vcm) vsig dec 20 0.5 500 1
 setplot noise2
-let in_vo1 = inoise_total
-noise v(vo2, vcm) vsig dec 20 0.5 500
+wrdata noise_vo1.txt all
+noise v(vo2, vcm) vsig dec 20 0.5 500 1
 setplot noise4
-let in_vo2 = inoise_total
-echo "in_vo1_uvrms = $&noise2.in_vo1" 
+wrdata noise_vo2.txt all
 .endc
 .end

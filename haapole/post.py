@@ -173,7 +173,73 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"func": func, "modes": modes, "wakeup": wakeup, "supply": supply, "thd": thd, "loop": loop}
+# ------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------
+
+BLOCKS = (
+    ("xdut.xcore.xddta1.xddcc.", "ddcc1"), ("xdut.xcore.xddta1.xta.", "ta1"),
+    ("xdut.xcore.xddta2.xddcc.", "ddcc2"), ("xdut.xcore.xddta2.xta.", "ta2"),
+    ("xdut.xsel.", "insel"), ("xdut.xvcm.", "vcm_gen"), ("xdut.xbias.", "bias"),
+    ("xdut.xdac.", "idac5"), ("xdut.xr1.", "r1"), ("xdut.xrlead", "rlead"),
+)
+TOTAL = "inoise_total"
+
+
+def read_named(path):
+    """Names and values of a one-row `wrdata` file written with wr_vecnames."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise measure.MeasureError(f"{path}: expected a header and one row of equal length")
+    try:
+        values = [float(word) for word in lines[1]]
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    return dict(zip(lines[0], values))
+
+
+def block_of(device):
+    """The block that a flattened device name belongs to; the bench's own parts are 'bench'."""
+    name = device.split(".", 1)[1] if "." in device else device
+    for prefix, block in BLOCKS:
+        if name.startswith(prefix):
+            return block
+    return "bench"
+
+
+def contributions(named):
+    """Input-referred rms noise of the whole and of each block, from one noise analysis.
+
+    ngspice names each device's total TOTAL.DEVICE (or TOTAL_DEVICE) and its
+    generators with one suffix more (.id, .1overf, ...), which are left out."""
+    if TOTAL not in named:
+        raise measure.MeasureError(f"no {TOTAL}")
+    devices = {name for name in named if name[:len(TOTAL) + 1] in (TOTAL + ".", TOTAL + "_")}
+    squares = {}
+    for name in devices:
+        if any(base in devices for base in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0])):
+            continue
+        block = block_of(name[len(TOTAL) + 1:])
+        squares[block] = squares.get(block, 0.0) + named[name] ** 2
+    if not squares:
+        raise measure.MeasureError("no device contributions")
+    return named[TOTAL], {block: math.sqrt(value) for block, value in squares.items()}
+
+
+def noise(folder):
+    figures, totals = {}, {}
+    for output in ("vo1", "vo2"):
+        total, blocks = contributions(read_named(_path(folder, f"noise_{output}.txt")))
+        totals[output] = total
+        figures[f"{output}_uvrms"] = total * 1e6
+        for block, value in sorted(blocks.items()):
+            figures[f"{output}_{block}_uvrms"] = value * 1e6
+    figures["in_uvrms"] = measure.worst(totals.values()) * 1e6
+    return figures
+
+
+BENCHES = {"noise": noise, "func": func, "modes": modes, "wakeup": wakeup, "supply": supply, "thd": thd, "loop": loop}
 
 
 def main(argv):

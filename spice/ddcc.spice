@@ -2,9 +2,10 @@
 * ddcc.spice  multiple-input bulk-driven DDCC front end
 * ------------------------------------------------------------------------
 .subckt ddcc yp1 yp2 yn1 yn2 w bias en vdd vcm vss
-+ params: cb=15 kin=10 k2=6.5 cc=1 rz=1.5
++ params: cb=15 kin=10 k2=6.5 cc=1 rz=1.5 lnm=5 lp=8
 * cb and cc are in pF and rz in MOhm. kin and k2 are the currents of one
-* input branch and of xm10 over the bias port current.
+* input branch and of xm10 over the bias port current. lnm is the length
+* of the loads and of xm10, xm11, and lp that of the PMOS mirror.
 
 * ------------------------------------------------------------------------
 * enable buffer
@@ -39,33 +40,39 @@ xrsw  rep  eni  gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29  as=0.29  pd
 xm1   d1   gate vcm wp  sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=412 ps=453
 xm2   d2   gate vcm wn  sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=412 ps=453
 
-* loads, 840 um2 a side; W/L = 19 keeps the drains 100 mV below vcm
-xm5   d1   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=5  ad=27.8 as=27.8 pd=192.6 ps=192.6
-xm6   d2   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=5  ad=27.8 as=27.8 pd=192.6 ps=192.6
+* loads, 840 um2 a side at lnm = 5; W/L = 19 keeps the drains 100 mV below vcm.
+* A short lnm is for a follower whose noise the filter loop shapes away: the
+* drain nodes then carry a few hundred fF, not several pF.
+xm5   d1   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*lnm} l={lnm}
++ ad={5.57*lnm} as={5.57*lnm} pd={2*(19.2*lnm+0.29)} ps={2*(19.2*lnm+0.29)}
+xm6   d2   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*lnm} l={lnm}
++ ad={5.57*lnm} as={5.57*lnm} pd={2*(19.2*lnm+0.29)} ps={2*(19.2*lnm+0.29)}
 * positive feedback, m = 0.75
-xm7   d1   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=5  ad=20.9 as=20.9 pd=144.6 ps=144.6
-xm8   d2   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=5  ad=20.9 as=20.9 pd=144.6 ps=144.6
+xm7   d1   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={14.4*lnm} l={lnm}
++ ad={4.18*lnm} as={4.18*lnm} pd={2*(14.4*lnm+0.29)} ps={2*(14.4*lnm+0.29)}
+xm8   d2   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={14.4*lnm} l={lnm}
++ ad={4.18*lnm} as={4.18*lnm} pd={2*(14.4*lnm+0.29)} ps={2*(14.4*lnm+0.29)}
 
 * ------------------------------------------------------------------------
 * second stage
 * ------------------------------------------------------------------------
 * The non-tailed pair weighs y- by m at either drain alone, so the output
 * takes d1 - d2: xm11 copies d2 at one fifth scale into the xm12 mirror.
-* xm10 and xm11 run at the density of the diode loads, so the stage biases
-* itself from the input stage and its systematic offset cancels.
-xm10  x10  d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={168*k2/kin} l=5
-+ ad={48.7*k2/kin} as={48.7*k2/kin} pd={2*(168*k2/kin+0.29)} ps={2*(168*k2/kin+0.29)}
+* xm10 and xm11 run at the density and length of the diode loads, so the
+* stage biases itself from the input stage and its systematic offset cancels.
+xm10  x10  d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={33.6*lnm*k2/kin} l={lnm}
++ ad={9.74*lnm*k2/kin} as={9.74*lnm*k2/kin} pd={2*(33.6*lnm*k2/kin+0.29)} ps={2*(33.6*lnm*k2/kin+0.29)}
 xm10c w    casc x10 vss sky130_fd_pr__nfet_01v8_lvt w={67*k2/kin} l=2
 + ad={19.4*k2/kin} as={19.4*k2/kin} pd={2*(67*k2/kin+0.29)} ps={2*(67*k2/kin+0.29)}
-xm11  x11  d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={33.6*k2/kin} l=5
-+ ad={9.74*k2/kin} as={9.74*k2/kin} pd={2*(33.6*k2/kin+0.29)} ps={2*(33.6*k2/kin+0.29)}
+xm11  x11  d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={6.72*lnm*k2/kin} l={lnm}
++ ad={1.95*lnm*k2/kin} as={1.95*lnm*k2/kin} pd={2*(6.72*lnm*k2/kin+0.29)} ps={2*(6.72*lnm*k2/kin+0.29)}
 xm11c mir  casc x11 vss sky130_fd_pr__nfet_01v8_lvt w={13.4*k2/kin} l=2
 + ad={3.89*k2/kin} as={3.89*k2/kin} pd={2*(13.4*k2/kin+0.29)} ps={2*(13.4*k2/kin+0.29)}
-* L = 8 for output resistance
-xm12  mir  mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={5.2*k2} l=8
-+ ad={1.51*k2} as={1.51*k2} pd={2*(5.2*k2+0.29)} ps={2*(5.2*k2+0.29)}
-xm9   w    mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={26*k2} l=8
-+ ad={7.54*k2} as={7.54*k2} pd={2*(26*k2+0.29)} ps={2*(26*k2+0.29)}
+* lp trades output resistance for the mirror pole, which sits near the crossover
+xm12  mir  mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={0.65*lp*k2} l={lp}
++ ad={0.19*lp*k2} as={0.19*lp*k2} pd={2*(0.65*lp*k2+0.29)} ps={2*(0.65*lp*k2+0.29)}
+xm9   w    mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={3.25*lp*k2} l={lp}
++ ad={0.94*lp*k2} as={0.94*lp*k2} pd={2*(3.25*lp*k2+0.29)} ps={2*(3.25*lp*k2+0.29)}
 
 * cascode bias from the port, not from xm12: a bias taken from the
 * mirror it cascodes has a second, zero-current operating point.

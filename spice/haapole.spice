@@ -19,8 +19,8 @@ xcore in1 in2 in3 in4 x vo1 vo2 ib1 ib2 iset1 iset2 en vdd vcm vss haapole_core
 
 * Lead resistor in series with C1. Its zero cancels the delay of the two
 * DDCC followers in the pole loop, which would otherwise put the low-pass
-* pole about 12 % above the all-pass quadrature that the trim reads.
-xrlead x c1_top vss sky130_fd_pr__res_high_po w=0.35 l=360
+* pole about 8 % above the all-pass quadrature that the trim reads.
+xrlead x c1_top vss sky130_fd_pr__res_high_po w=0.35 l=280
 
 * C1, 100 pF in ten 10 pF units, bottom plate on vcm like every other
 * signal reference

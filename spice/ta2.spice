@@ -37,11 +37,33 @@ xrbn5  mn2     welln   welln   pseudores
 xrbn3  vcm     mn3     welln   pseudores
 xrbn6  mn3     welln   welln   pseudores
 
-* well precharge in power-down
-xprpn  wellp   disable vcm     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xprpp  wellp   enable  vcm     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xprnn  welln   disable vcm     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xprnp  welln   enable  vcm     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* ------------------------------------------------------------------------
+* Well precharge
+* ------------------------------------------------------------------------
+* The wells are held at vcm in power-down and let go only after the pair
+* gates have come down from vdd to their working level. Released together
+* with en, the gate step couples through the gate-to-bulk capacitance and
+* leaves both wells about 150 mV below vcm for seconds.
+* hold is pulled to vdd in power-down and discharged by about 1 nA taken
+* from the iset diode once the bias is up.
+xhold_up hold    enable  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xhold_d1 hold    iset    hold_1  vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xhold_d2 hold_1  iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* 2 pF: the wells are let go about 0.5 ms after the bias is up at tt, once
+* vcm has recovered from the load step of the input stages
+xhold_c  hold    vss     sky130_fd_pr__cap_mim_m3_1   w=31.6  l=31.6
+* long inverters, so the slow ramp on hold draws little through current
+xrel_p   release hold    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xrel_n   release hold    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xprc_p   precharge release vdd   vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xprc_n   precharge release vss   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* lvt switches: regular-threshold ones barely conduct at vcm with a 0.9 V
+* gate drive and let the wells follow the vcm step at release
+xprpn  wellp   precharge vcm     vss     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xprpp  wellp   release   vcm     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xprnn  welln   precharge vcm     vss     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xprnp  welln   release   vcm     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * transconductor, wells widened for twelve pseudores devices
 xta    wellp   welln   out     iset    en      vdd     vcm     vss     ta  warea=2500  wperim=210

@@ -54,7 +54,8 @@ xnb nb  nb  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * The active tail adds current and the Miller capacitor only while en is
 * high. In power-down the large rail capacitance (C1 through its clamp)
 * is the dominant pole instead.
-xtail    tail nb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail    tail nb  tail_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtail2   tail_s nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtail_on tail_on nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xtail_sw tail en_i tail_on vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xin_a mir sense tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,11 +75,11 @@ xpass   vcm gate_main vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 xpass_n gate en_i gate_main vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpass_p gate en_b gate_main vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpass_off gate_main en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* regular-threshold keeper, the only source in power-down
-xkeep   vcm gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcc   vcm cc_bot sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc_n cc_bot en_i gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcc_p cc_bot en_b gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper, the only source in power-down
+* The same lvt device as the pass, about 1/19 of its W/L, so that at release
+* the pass starts near the keeper's current instead of microamperes.
+xkeep   vcm gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcc   vcm gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbleed vcm nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire estimate
 cwire vcm vss 50f

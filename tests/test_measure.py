@@ -203,3 +203,45 @@ def test_wrong_kind_is_refused():
     assert not post.classify(FREQ, lowpass(500.0), "highpass", 1)
     assert not post.classify(FREQ, highpass(500.0), "lowpass", 1)
     assert not post.classify(FREQ, lowpass(500.0), "allpass", 1)
+
+
+# ------------------------------------------------------------------------
+# Noise contributions
+# ------------------------------------------------------------------------
+
+def test_noise_blocks_add_in_squares():
+    named = {
+        "inoise_total": 5.0,
+        "inoise_total.m.xdut.xcore.xddta1.xddcc.xm1.msky130_fd_pr__pfet_01v8_lvt": 3.0,
+        "inoise_total.m.xdut.xcore.xddta1.xddcc.xm1.msky130_fd_pr__pfet_01v8_lvt.id": 2.9,
+        "inoise_total.m.xdut.xcore.xddta1.xddcc.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf": 0.5,
+        "inoise_total.m.xdut.xcore.xddta1.xta.xpairp.msky130_fd_pr__pfet_01v8_lvt": 4.0,
+        "inoise_total_r.rpre": 0.0,
+    }
+    total, blocks = post.contributions(named)
+    assert total == 5.0
+    assert blocks["ddcc1"] == pytest.approx(3.0)
+    assert blocks["ta1"] == pytest.approx(4.0)
+    assert blocks["bench"] == 0.0
+
+
+def test_noise_two_devices_of_one_block():
+    named = {"inoise_total": 1.0, "inoise_total.m.xdut.xvcm.xa": 3.0, "inoise_total.m.xdut.xvcm.xb": 4.0}
+    assert post.contributions(named)[1]["vcm_gen"] == pytest.approx(5.0)
+
+
+def test_noise_without_total_fails():
+    with pytest.raises(measure.MeasureError):
+        post.contributions({"onoise_total": 1.0})
+
+
+def test_noise_file_garbled(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("inoise_total onoise_total\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        post.read_named(path)
+    path.write_text("inoise_total onoise_total\n1e-6 x\n")
+    with pytest.raises(measure.MeasureError):
+        post.read_named(path)
+    path.write_text("inoise_total onoise_total\n5e-5 2e-4\n")
+    assert post.read_named(path)["onoise_total"] == 2e-4

@@ -1,0 +1,155 @@
+..
+   -----------------------------------------------------------------------
+   design_notes.rst  design failures met while building haapole
+   -----------------------------------------------------------------------
+
+=====================
+haapole design notes
+=====================
+
+1. Scope
+========
+
+Each design failure met while the first-cut circuit was built is listed
+below with its cause and its fix. Every figure comes from a schematic
+simulation at the corner named. Where no fix was taken, the item is open
+and its row stands in the pending list of the sign-off configuration.
+
+2. Simulator and kit
+====================
+
+2.1 gmin swamps the pseudo-resistors
+------------------------------------
+The anti-parallel cut-off PMOS pair conducts 7.6e-15 S at slow_cold,
+4.8e-13 S at tt and 5.6e-11 S at fast_hot. ngspice's default gmin of
+1e-12 S is placed across every junction, which made the pseudo-resistor
+read 2.5e-12 S at tt. Every simulation now runs with ``gmin=1e-15``.
+
+2.2 Regular-threshold devices at 0.9 V
+--------------------------------------
+pfet_01v8 needs about 0.9 V of Vsg for a nanoampere at slow_cold, and
+nfet_01v8 barely conducts with its source at vcm. Mirrors, switches on vcm
+nodes and the DAC units were moved to the lvt devices. Regular devices are
+kept only where their low leakage matters and their gate sees the full
+supply (logic and some power-down switches).
+
+2.3 Model limits
+----------------
+pfet_01v8 at l = 20 um fails the model's parameter check at ss (negative
+pclm), and the lvt devices stop at l = 8 um. Long devices are built as
+stacks of l = 8 um devices.
+
+2.4 Convergence options
+-----------------------
+Tighter tolerances (abstol 1e-17, vntol 1e-7) made the whole-macro
+operating point fall back to a transient operating point and fail after
+minutes. Only gmin is changed from the defaults.
+
+3. Blocks
+=========
+
+3.1 DDCC
+--------
+- The output offset was 30 to 110 mV. At DC the well is held mainly by the
+  pair's source junction, so the DC feedback is weak and any input offset
+  is multiplied. A second stage that reads both first-stage drains brings
+  the systematic offset to about 7 mV.
+- Taking the output from one drain of the non-tailed positive-feedback
+  pair weighed y- by m = 0.75 (closed-loop gain +2.6 dB). The second stage
+  now reads d1 - d2 through a copy branch and a mirror.
+- The diode-plus-positive-feedback load limits the first-stage gain to
+  about 1.3. An NMOS cascode on the second stage raised the loop gain to
+  45 dB.
+- A cascode bias taken from the mirror it cascodes has a second operating
+  point at zero current. The cascode now takes a quarter of the bias port
+  current.
+- In power-down the output PMOS leaked 4.5 to 7.8 nA at fast_hot into the
+  w clamp. A wide regular-threshold supply switch removed it.
+- The in-place crossover is about 15 kHz at tt, set by the capacitance of
+  the first-stage drain node, against the plan's 33 kHz at slow_cold. Open.
+
+3.2 TA and TA2
+--------------
+- A DC sweep through TA2's capacitor dividers reads -19 dBc, because the
+  pseudo-resistors set the divider at DC. TA2's distortion and its gm are
+  read in band (50 Hz transient, AC analysis).
+- gm1 moved -12.6 % and +21 % from 27 C to 0 C and 70 C with a PTAT bias.
+  The sinks' drain voltages differed from the reference's and the replica
+  ran in triode when hot. A cascoded reference, l = 8 devices and
+  replica W/L = 10 leave about +-7 %, which is the body-effect factor
+  (n - 1)/n itself.
+- TA1's input noise is 37 uVrms and TA2's noise referred to vo1 is about
+  180 uVrms at tt. The thermal noise of the NMOS mirrors dominates, and
+  the 1:3 dividers multiply TA2's. Open.
+- With the replica gate switch closed in power-down, the gates could not
+  go to vdd without forward-biasing the replica drains into their wells.
+  The diode link now opens in power-down.
+
+3.3 Bias and DAC
+----------------
+- With their gates clamped to vss in power-down, every PMOS unit of the
+  bias block and of the DAC came on fully at release. The bias block put
+  0.7 uA into the DDCC and TA bias diodes, and Iset1 spiked to 12 times its
+  value at tt and 75 times at fast_hot. Both now pull the gates to vdd in
+  power-down.
+- The DAC's 200 pF of unit gate capacitance recovered through the 20 nA
+  reference alone, and Iset1 was still 1 % low 1.2 ms after release at tt.
+  A gate loop with a gain of about 35 now settles it to 0.3 % in 0.21 ms
+  (tt) and 0.36 ms (slow_cold).
+- The trapezoidal rule makes the current of a 0 V sense source ring by
+  +-0.6 %. Transient testbenches of the wake-up use Gear integration.
+
+3.4 vcm_gen
+-----------
+- An open-loop follower cannot hold vcm, because the load goes from about
+  1 nA in power-down to 0.8 uA active. vcm_gen is a regulator: a 5/9
+  diode divider, an NMOS-input error amplifier and a PMOS pass device with
+  a Miller capacitor.
+- In power-down the lvt pass device leaked about 1 nA at fast_hot with its
+  gate at vdd, more than the bleed sinks, and vcm rose 17 mV. The main pass
+  device is parked at vdd in power-down and a small keeper carries the
+  rail.
+- A regular-threshold keeper held the amplifier output 70 mV lower than the
+  lvt pass device needs, so at release the pass device put about 1 uA into
+  an unloaded rail and vcm rose by 190 mV. The keeper is now the same lvt
+  device at 1/19 of the pass device's W/L.
+- A Miller capacitor switched off in power-down was left at a level set by
+  junction leakage and kicked the pass gate at release. The capacitor now
+  stays connected, and the amplifier's power-down tail was cut to a quarter
+  so that the loop keeps 60 degrees in power-down at tt.
+
+4. Whole filter
+===============
+
+4.1 vcm motion through C1
+-------------------------
+With C1's bottom plate on vss, vcm carried 27 % of the input at 10 kHz and
+C1 turned that into a feedthrough that held the LP response at -11 dB
+above 5 kHz. Every signal of the filter is referred to vcm, so C1's bottom
+plate is now on vcm like R1's end.
+
+4.2 LP pole against AP quadrature
+---------------------------------
+Without the lead resistor the LP pole was 1.118 times the AP quadrature
+frequency at tt, as the plan review found. A res_high_po lead resistor of
+l = 360 um in series with C1 brings the ratio to 0.998 at tt. TA1's rlin
+was lengthened from 1200 to 1860 um to put the pole back at 495 Hz for
+code 11.
+
+4.3 Single-pole roll-off
+------------------------
+Above about 5 kHz the LP response flattens at -20 to -25 dB. The lead
+resistor's zero sits near 4.7 kHz, and beyond DDCC2's bandwidth its output
+impedance lets DDCC1's yn2 capacitor couple the input onto vo1. The slope
+from 2 kHz to 20 kHz is -6.6 dB/decade at tt against -18 to -22. Open,
+with the DDCC bandwidth of 3.1.
+
+4.4 Well kick at release
+------------------------
+At release the pair gates come down from vdd and vcm droops while the input
+stages turn on. Both couple into the floating wells. TA2's wells were left
+155 mV below vcm and DDCC2's 47 mV below, for seconds, and the active
+supply current read 1.80 uA in a transient against 1.60 uA at the
+operating point. TA2 now holds its wells at vcm until about 0.5 ms after
+its bias is up, which brings them back to vcm. DDCC2's wells still land
+about 45 mV low. Open.
