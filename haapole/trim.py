@@ -18,7 +18,7 @@ QUADRATURE_DEG = 90.0
 CODES = range(32)
 TRIM_TEMP = 27.0
 TRIM_VDD = 0.9
-DRIFT_POINTS = [(0.0, 0.85), (0.0, 0.95), (70.0, 0.85), (70.0, 0.95), (27.0, 0.9)]
+DRIFT_POINTS = [(0.0, 0.85), (0.0, 0.95), (70.0, 0.85), (70.0, 0.95)]
 
 # sel[4:1] patterns
 AP_PLUS = (0, 1, 1, 0)
@@ -126,16 +126,23 @@ class Die:
         return measure.phase_crossing(freq, gain, QUADRATURE_DEG)
 
 
+def _note(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
 def run(die):
     """Trim at 27 C and 0.9 V whatever the corner, then read pole and drift."""
     die.set_condition(TRIM_TEMP, TRIM_VDD)
-    code, _ = search(die.phase_at)
+    code, read = search(die.phase_at)
+    _note("phases " + ", ".join(f"{key}: {value:.2f}" for key, value in sorted(read.items())))
     pole = die.lowpass_pole(code)
     quadrature = die.quadrature(code)
+    _note(f"code {code}, pole {pole:.1f} Hz, quadrature {quadrature:.1f} Hz")
     drift = []
     for temp, vdd in DRIFT_POINTS:
         die.set_condition(temp, vdd)
         drift.append(100.0 * (die.lowpass_pole(code) - TARGET_HZ) / TARGET_HZ)
+        _note(f"{temp:g} C, {vdd:g} V: {drift[-1]:+.2f} %")
     return {
         "code": code,
         "pole_hz": pole,
