@@ -153,3 +153,12 @@ supply current read 1.80 uA in a transient against 1.60 uA at the
 operating point. TA2 now holds its wells at vcm until about 0.5 ms after
 its bias is up, which brings them back to vcm. DDCC2's wells still land
 about 45 mV low. Open.
+
+4.5 No operating point at 0 C
+-----------------------------
+At 0 C the whole macro finds no operating point: gmin and source stepping
+fail, and the transient fallback leaves vo1 near 0.2 V. A DDCC alone and a
+TA alone converge there, a DDTA does not. In the TA alone at slow_cold the
+replica gates sit at 75 mV, so the replica sinks run out of saturation. The
+drift points at 0 C of the trim search fail for the same reason at every
+process corner. Open.

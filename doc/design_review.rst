@@ -14,8 +14,8 @@ The plan of haapole was reviewed against the specification before any
 circuit was designed. A second review of the plan followed, also by
 reading only. Each finding below gives the failing case, its severity,
 the fix taken and the test or run that covers it. No finding eased a
-limit. Runs named here are schematic runs of the sign-off configuration
-``signoff/haapole.toml`` unless another source is named.
+limit. Figures named here come from the schematic sign-off run of commit
+7c09a5c unless another source is named.
 
 2. Findings of the first review
 ===============================
@@ -126,26 +126,33 @@ simulation that shows it, as the following table records.
      - TA2's second harmonic misses -40 dBc by the plan's own figures
        for a single-ended drive of the non-tailed pair.
      - blocks lowpass_thd_vo2
-     - See section 4.
+     - Each TA well holds a half-size diode replica whose gate drives the
+       opposite pair device, so the pair's total current stays fixed, and
+       the 1:3 dividers stay. The thd bench reads -56.3 dBc at vo2 at tt
+       and -39.3 dBc at fast_hot, where the divider pseudo-resistors
+       distort. Open and listed.
      - thd bench
    * - 2
      - The noise budget leaves out TA2 and R1, so vo2 can miss the limit
        while vo1 meets it.
      - blocks input_noise
      - The noise figure is the worse of the values referred from vo1
-       and from vo2.
+       and from vo2, with each block's share. The case held: 190.6 uVrms
+       from vo2 against 57.9 uVrms from vo1 at tt. Open and listed.
      - noise bench
    * - 3
      - The floating wells leak to the substrate, and no model carries it.
      - risks wakeup
      - The kit's well diode (pw2dn model), sized from each well, is on
-       every bulk-driven well.
+       every bulk-driven well of the DDCCs and TAs. The wake-up with
+       mismatch seeds is not run yet and is listed.
      - wakeup and noise benches
    * - 4
      - The vcm rail needs a feedback regulator whose stability nothing
        checks.
      - risks every row
-     - vcm_gen is a regulator with a Miller capacitor switched in while
-       active; in power-down the rail capacitance is the dominant pole.
+     - vcm_gen is a regulator with a Miller capacitor and a power-down
+       tail cut to a quarter. The loop bench reads 78.9 degrees active and
+       39.2 degrees in power-down at tt. Open and listed.
      - loop bench, vcm_phase_margin_active and
        vcm_phase_margin_powerdown rows

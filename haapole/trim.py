@@ -130,7 +130,7 @@ def _note(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def run(die):
+def run(die, drift_too=True):
     """Trim at 27 C and 0.9 V whatever the corner, then read pole and drift."""
     die.set_condition(TRIM_TEMP, TRIM_VDD)
     code, read = search(die.phase_at)
@@ -138,18 +138,21 @@ def run(die):
     pole = die.lowpass_pole(code)
     quadrature = die.quadrature(code)
     _note(f"code {code}, pole {pole:.1f} Hz, quadrature {quadrature:.1f} Hz")
+    figures = {
+        "code": code,
+        "pole_hz": pole,
+        "quadrature_hz": quadrature,
+        "pole_to_quadrature": pole / quadrature,
+    }
+    if not drift_too:
+        return figures
     drift = []
     for temp, vdd in DRIFT_POINTS:
         die.set_condition(temp, vdd)
         drift.append(100.0 * (die.lowpass_pole(code) - TARGET_HZ) / TARGET_HZ)
         _note(f"{temp:g} C, {vdd:g} V: {drift[-1]:+.2f} %")
-    return {
-        "code": code,
-        "pole_hz": pole,
-        "quadrature_hz": quadrature,
-        "pole_to_quadrature": pole / quadrature,
-        "drift_pct": abs(measure.worst(drift)),
-    }
+    figures["drift_pct"] = abs(measure.worst(drift))
+    return figures
 
 
 def main():
@@ -162,8 +165,11 @@ def main():
         print(f"trim: environment incomplete: {error}", file=sys.stderr)
         return 2
     root = os.getcwd()
+    # The drift row is judged on the nominal die of each corner only, so a
+    # mismatch sample stops after the trim.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        figures = run(Die(Session(deck(header, netlist, root)), vdig))
+        figures = run(Die(Session(deck(header, netlist, root)), vdig), drift_too=not sample)
     except Exception as error:
         print(f"trim: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------
+# report.py  results table from a sign-off run's values.csv
+# ------------------------------------------------------------------------
+"""Writes the Markdown results table of the README and the datasheet from
+the values.csv that `signoff run` leaves, and the limits it was held to.
+
+    python3 -m haapole.report VALUES_CSV RUN_NAME > doc/results.md
+"""
+
+import csv
+import sys
+import tomllib
+
+LIMITS = ("signoff/haapole.limits.toml", "signoff/haapole.toml")
+SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+
+
+def limits(paths=LIMITS):
+    """Row name to (figure, bound text, stretch) from the limits and the project's rows."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                bound = " and ".join(part for part in (
+                    f"at least {spec['min']:g}" if "min" in spec else "",
+                    f"at most {spec['max']:g}" if "max" in spec else "") if part)
+                rows[spec["name"]] = (spec["figure"], bound, bool(spec.get("stretch")), spec.get("unit", ""))
+    return rows
+
+
+def met(value, bound):
+    low = high = None
+    for part in bound.split(" and "):
+        kind, _, number = part.rpartition(" ")
+        if kind == "at least":
+            low = float(number)
+        elif kind == "at most":
+            high = float(number)
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(values_path, run, paths=LIMITS):
+    bounds = limits(paths)
+    lines = [
+        f"Figures of {run}. Each line gives one row of the specification at one corner, the",
+        "worst value over that corner's samples, and the netlist it was simulated on.",
+        "",
+        "| Row | Figure | Value | Limit | Corner | From | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    with open(values_path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        raise ValueError(f"{values_path}: no rows")
+    for record in records:
+        if record["row"] not in bounds:
+            raise ValueError(f"{values_path}: unknown row {record['row']}")
+        figure, bound, stretch, unit = bounds[record["row"]]
+        value = float(record["value"])
+        status = ("met" if met(value, bound) else "not met") + (" (stretch)" if stretch else "")
+        source = SOURCES.get(record["netlist"], record["netlist"])
+        lines.append(f"| {record['row']} | {figure} | {value:.4g} {record['unit'] or unit} | {bound} | {record['where']} | {source} | {status} |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m haapole.report VALUES_CSV RUN_NAME")
+    sys.stdout.write(table(sys.argv[1], sys.argv[2]))
