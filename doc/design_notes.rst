@@ -130,7 +130,7 @@ plate is now on vcm like R1's end.
 
 4.2 LP pole against AP quadrature
 ---------------------------------
-Without the lead resistor the LP pole was 1.118 times the AP quadrature
+Without C1's series resistor the LP pole was 1.118 times the AP quadrature
 frequency at tt, as the plan review found. A res_high_po lead resistor of
 l = 360 um in series with C1 brings the ratio to 0.998 at tt. TA1's rlin
 was lengthened from 1200 to 1860 um to put the pole back at 495 Hz for

@@ -11,7 +11,7 @@
 
 .subckt ddta1 yp1 yp2 yn1 yn2 w o ibias iset en vdd vcm vss
 xddcc yp1 yp2 yn1 yn2 w ibias en vdd vcm vss ddcc cb=15 kin=10 k2=6.5 cc=0.6 rz=1.5 lp=5
-* rlin of 1860 um sets gm1 so that the pole, with the lead resistor on C1,
+* rlin of 1860 um sets gm1 so that the pole, with C1's series resistor on C1,
 * sits at 500 Hz for code 11 at tt
 xta   w vcm o iset en vdd vcm vss ta rlin=1860
 .ends ddta1
