@@ -138,11 +138,15 @@ code 11.
 
 4.3 Single-pole roll-off
 ------------------------
-Above about 5 kHz the LP response flattens at -20 to -25 dB. The lead
-resistor's zero sits near 4.7 kHz, and beyond DDCC2's bandwidth its output
-impedance lets DDCC1's yn2 capacitor couple the input onto vo1. The slope
-from 2 kHz to 20 kHz is -6.6 dB/decade at tt against -18 to -22. Open,
-with the DDCC bandwidth of 3.1.
+Above about 5 kHz the LP response flattens at -20 to -25 dB. The zero of
+C1's series resistor sits near 4.7 kHz, and beyond DDCC2's bandwidth its
+output impedance lets DDCC1's yn2 capacitor couple the input onto vo1. The
+slope from 2 kHz to 20 kHz was -6.6 dB/decade at tt against -18 to -22.
+DDCC2 was then given 2 x 80 nA in its input stage and 290 nA in its second
+stage, which moved its crossover from 16 to 32 kHz, and the series resistor
+was shortened to l = 280 um. The slope is now -13.3 dB/decade. Reaching
+-18 needs a delay correction without a resistor in series with C1 and much
+faster followers. Open.
 
 4.4 Well kick at release
 ------------------------
