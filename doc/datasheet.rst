@@ -92,13 +92,14 @@ table (doc/results/table.md, written by ``python3 -m haapole.report``) and
 repeated in the README. All of them are schematic figures.
 
 The following table gives the main figures at tt (schematic, the sign-off
-run of commit 7c09a5c).
+run of commit 77a5411). Over all three corners the thirty trimmed
+samples lie between 493.1 and 512.1 Hz.
 
 ==================================== ================= =================
 Figure                               tt                Limit
 ==================================== ================= =================
 LP pole at code 11                   492.9 Hz          450 to 550 Hz
-Pole after trim (2 of 10 samples)    499.5 to 500.2 Hz 485 to 515 Hz
+Pole after trim, 10 samples          499.5 to 506.6 Hz 485 to 515 Hz
 LP slope, 2 to 20 kHz                -13.3 dB/dec      -18 to -22 dB/dec
 Vo2 gain against gm2 R1              0.26 %            at most 10 %
 LP THD, vo1 and vo2, 100 mVpp, 50 Hz -81.6, -56.3 dBc  at most -40 dBc

@@ -15,7 +15,7 @@ circuit was designed. A second review of the plan followed, also by
 reading only. Each finding below gives the failing case, its severity,
 the fix taken and the test or run that covers it. No finding eased a
 limit. Figures named here come from the schematic sign-off run of commit
-7c09a5c unless another source is named.
+77a5411 unless another source is named.
 
 2. Findings of the first review
 ===============================
@@ -36,8 +36,11 @@ The eleven findings of the first review are listed in the following table.
        followers, TA1's finite gain and DDCC2's CB on x put the LP pole
        about 13 % above quadrature with 60 nA second stages.
      - blocks pole_after_trim
-     - Second stages of 130 nA and 230 nA, cascoded TA1 output, 1 pF
-       next-stage budget on vo1.
+     - Second stages of 130 nA and 290 nA, cascoded TA1 output, 1 pF
+       next-stage budget on vo1, and a res_high_po resistor in series with
+       C1. The LP pole lies within 0.984 to 1.014 times the quadrature over
+       the thirty trimmed samples, and every trimmed pole is within
+       493.1 to 512.1 Hz.
      - trim bench (quadrature frequency and pole-to-quadrature ratio),
        loop bench (unity-gain frequencies)
    * - 2

@@ -42,8 +42,8 @@ def met(value, bound):
 def table(values_path, run, paths=LIMITS):
     bounds = limits(paths)
     lines = [
-        f"Figures of {run}. Each line gives one row of the specification at one corner, the",
-        "worst value over that corner's samples, and the netlist it was simulated on.",
+        f"Figures of {run}. Each line gives one row of the specification at one corner,",
+        "its value or the range over that corner's samples, and the netlist it was simulated on.",
         "",
         "| Row | Figure | Value | Limit | Corner | From | Status |",
         "|---|---|---|---|---|---|---|",
@@ -52,14 +52,23 @@ def table(values_path, run, paths=LIMITS):
         records = list(csv.DictReader(handle))
     if not records:
         raise ValueError(f"{values_path}: no rows")
+    groups = {}
     for record in records:
         if record["row"] not in bounds:
             raise ValueError(f"{values_path}: unknown row {record['row']}")
-        figure, bound, stretch, unit = bounds[record["row"]]
-        value = float(record["value"])
-        status = ("met" if met(value, bound) else "not met") + (" (stretch)" if stretch else "")
-        source = SOURCES.get(record["netlist"], record["netlist"])
-        lines.append(f"| {record['row']} | {figure} | {value:.4g} {record['unit'] or unit} | {bound} | {record['where']} | {source} | {status} |")
+        corner = record["where"].split(" sample ")[0]
+        groups.setdefault((record["row"], corner), []).append(record)
+    for (row, corner), group in groups.items():
+        figure, bound, stretch, unit = bounds[row]
+        values = [float(record["value"]) for record in group]
+        unit = group[0]["unit"] or unit
+        if len(values) == 1:
+            shown = f"{values[0]:.4g} {unit}"
+        else:
+            shown = f"{min(values):.4g} to {max(values):.4g} {unit} ({len(values)} samples)"
+        status = ("met" if all(met(value, bound) for value in values) else "not met") + (" (stretch)" if stretch else "")
+        source = SOURCES.get(group[0]["netlist"], group[0]["netlist"])
+        lines.append(f"| {row} | {figure} | {shown.strip()} | {bound} | {corner} | {source} | {status} |")
     return "\n".join(lines) + "\n"
 
 

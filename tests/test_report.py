@@ -35,3 +35,18 @@ def test_unknown_row_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     with pytest.raises(ValueError):
         report.table(write(tmp_path, ""), "test")
+
+
+def test_samples_are_shown_as_a_range(tmp_path):
+    path = write(tmp_path, "pole_after_trim,tt sample 1,500.5,Hz,schematic\npole_after_trim,tt sample 2,516.0,Hz,schematic\n"
+                           "pole_after_trim,fast_hot sample 1,496.9,Hz,schematic\n")
+    text = report.table(path, "test")
+    assert "| pole_after_trim | trim.pole_hz | 500.5 to 516 Hz (2 samples) | at least 485 and at most 515 | tt | schematic | not met |" in text
+    assert "| 496.9 Hz | at least 485 and at most 515 | fast_hot | schematic | met |" in text
+
+
+def test_one_sample_out_in_either_order_fails_the_corner(tmp_path):
+    for order in ("480.0,500.0", "500.0,480.0"):
+        first, second = order.split(",")
+        path = write(tmp_path, f"pole_after_trim,tt sample 1,{first},Hz,schematic\npole_after_trim,tt sample 2,{second},Hz,schematic\n")
+        assert "| not met |" in report.table(path, "test")
