@@ -16,26 +16,22 @@ SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "
 
 
 def limits(paths=LIMITS):
-    """Row name to (figure, bound text, stretch) from the limits and the project's rows."""
+    """Row name to (figure, min, max, stretch, unit) from the limits and the project's rows."""
     rows = {}
     for path in paths:
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                bound = " and ".join(part for part in (
-                    f"at least {spec['min']:g}" if "min" in spec else "",
-                    f"at most {spec['max']:g}" if "max" in spec else "") if part)
-                rows[spec["name"]] = (spec["figure"], bound, bool(spec.get("stretch")), spec.get("unit", ""))
+                rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"), bool(spec.get("stretch")), spec.get("unit", ""))
     return rows
 
 
-def met(value, bound):
-    low = high = None
-    for part in bound.split(" and "):
-        kind, _, number = part.rpartition(" ")
-        if kind == "at least":
-            low = float(number)
-        elif kind == "at most":
-            high = float(number)
+def bound_text(low, high):
+    return " and ".join(part for part in (
+        f"at least {low:g}" if low is not None else "",
+        f"at most {high:g}" if high is not None else "") if part)
+
+
+def met(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
@@ -59,16 +55,16 @@ def table(values_path, run, paths=LIMITS):
         corner = record["where"].split(" sample ")[0]
         groups.setdefault((record["row"], corner), []).append(record)
     for (row, corner), group in groups.items():
-        figure, bound, stretch, unit = bounds[row]
+        figure, low, high, stretch, unit = bounds[row]
         values = [float(record["value"]) for record in group]
         unit = group[0]["unit"] or unit
         if len(values) == 1:
             shown = f"{values[0]:.4g} {unit}"
         else:
             shown = f"{min(values):.4g} to {max(values):.4g} {unit} ({len(values)} samples)"
-        status = ("met" if all(met(value, bound) for value in values) else "not met") + (" (stretch)" if stretch else "")
+        status = ("met" if all(met(value, low, high) for value in values) else "not met") + (" (stretch)" if stretch else "")
         source = SOURCES.get(group[0]["netlist"], group[0]["netlist"])
-        lines.append(f"| {row} | {figure} | {shown.strip()} | {bound} | {corner} | {source} | {status} |")
+        lines.append(f"| {row} | {figure} | {shown.strip()} | {bound_text(low, high)} | {corner} | {source} | {status} |")
     return "\n".join(lines) + "\n"
 
 

@@ -21,10 +21,12 @@ def test_row_met_and_missed(tmp_path):
 
 
 def test_bounds_both_ways():
-    assert report.met(500, "at least 450 and at most 550")
-    assert not report.met(449, "at least 450 and at most 550")
-    assert not report.met(551, "at least 450 and at most 550")
-    assert report.met(-41, "at most -40") and not report.met(-39, "at most -40")
+    assert report.met(500, 450, 550)
+    assert not report.met(449, 450, 550)
+    assert not report.met(551, 450, 550)
+    assert report.met(-41, None, -40) and not report.met(-39, None, -40)
+    assert report.bound_text(450, 550) == "at least 450 and at most 550"
+    assert report.bound_text(None, -40) == "at most -40"
 
 
 def test_unknown_row_fails(tmp_path):
