@@ -55,7 +55,8 @@ let ti = -i(v.xdut.xvcm.vloop)/(i(v.xdut.xvcm.vloop) + 1)
 let t = ({$vplot}.tv_vcm_active*ti - 1)/({$vplot}.tv_vcm_active + ti + 2)
 wrdata loop_vcm_active.txt t
 alter iinj_vcm acmag = 0
-* vcm regulator in power-down, C1 on the rail through its clamp
+* vcm regulator in power-down, every CB held on the rail by insel and the
+* clamps
 alterparam en_level=0
 reset
 op
