@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # Makefile  haapole sign-off, benches and tests
 # ---------------------------------------------------------------------------
-PYTHON ?= python3
-CONFIG ?= signoff/haapole.toml
-BENCH  ?= func
-CORNER ?= tt
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG  ?= signoff/haapole.toml
+BENCH   ?= func
+CORNER  ?= tt
 
-.PHONY: check test signoff sim pending
+.PHONY: check test signoff sim pending crossings
 
 # The README's test command
 check: test signoff pending
@@ -14,8 +15,12 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them failed.
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config ----"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -23,3 +28,9 @@ sim:
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# Outside CI: every bench once at the crossings of the ranges
+crossings:
+	mkdir -p build
+	signoff sim crossings/haapole_crossings.toml func modes trim wakeup supply thd noise loop \
+	  --samples 0 --out build/crossings -j 4 | tee build/crossings.log

@@ -1,7 +1,4 @@
 modes  six responses of haapole selected by sel
-.include spice/ta2.spice
-.include spice/ddta.spice
-.include spice/haapole_core.spice
 .include spice/haapole.spice
 .param s1=1 s2=0 s3=0 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1
 .include benches/fixture.spice

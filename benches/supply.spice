@@ -1,7 +1,4 @@
 supply  supply current of haapole active and in power-down
-.include spice/ta2.spice
-.include spice/ddta.spice
-.include spice/haapole_core.spice
 .include spice/haapole.spice
 .param s1=1 s2=0 s3=0 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1
 .include benches/fixture.spice
@@ -13,7 +10,7 @@ vsig pre vcm dc 0
 set num_threads=1
 * Gear integration: the trapezoidal rule rings on the gated bias mirrors
 option method=gear
-tran 5u 4m
+tran 20u 21.5m
 let idd = -i(vdd)
 wrdata supply_tran.txt idd v(vdd)
 .endc

@@ -1,7 +1,4 @@
 thd  low-pass distortion of haapole, 100 mVpp at 50 Hz
-.include spice/ta2.spice
-.include spice/ddta.spice
-.include spice/haapole_core.spice
 .include spice/haapole.spice
 .param s1=1 s2=0 s3=0 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1
 .include benches/fixture.spice
@@ -11,7 +8,7 @@ vsig pre vcm dc 0 sin(0 50m 50)
 
 .control
 set num_threads=1
-tran 10u 60m
+tran 20u 60m
 let out1 = v(vo1) - v(vcm)
 let out2 = v(vo2) - v(vcm)
 wrdata thd_tran.txt out1 out2

@@ -166,3 +166,67 @@ TA alone converge there, a DDTA does not. In the TA alone at slow_cold the
 replica gates sit at 75 mV, so the replica sinks run out of saturation. The
 drift points at 0 C of the trim search fail for the same reason at every
 process corner. Open.
+
+5. Second circuit
+=================
+
+5.1 Operating point at 0 C
+--------------------------
+The whole macro found no operating point at slow_cold or at tt and 0 C,
+and ngspice fell back to a transient operating point. Runs on copies of
+the macro at slow_cold (ngspice op alone, schematic) separated the cause:
+
+- With vcm_gen replaced by a stiff source the op still failed, so the
+  regulator was not the cause.
+- With each pseudo-resistor replaced by a linear resistor of 1e-14 S,
+  1e-13 S or 3e-14 S the op converged at once, with gmin at 1e-15 S.
+- With the pseudo-resistor devices kept but their source and drain
+  junctions removed, it converged at once as well.
+- Diode-connected pseudo-resistors, devices in their own wells, .nodeset
+  of the wells at vcm, pivtol of 1e-19 and the KLU solver all failed.
+- With gmin at 1e-14 S the op converged at once at slow_cold, at tt and
+  0 C, at ss with low R and C, and at fast_hot.
+
+Newton's method therefore fails where a well's only DC paths are the
+cut-off pseudo-resistors, whose current saturates a few Vt away from zero
+bias, in parallel with their own junctions, and gmin of 1e-15 S is too
+small to bound the step. gmin is now 1e-14 S in every simulation. The
+shunt it puts across each junction is noiseless and, summed over the
+sixteen junctions on a well, about 1.6e-13 S. That is a tenth of the
+pseudo-resistors' conductance at tt and a three-hundredth at fast_hot,
+and it puts the well's corner at about 0.6 mHz against a band that starts
+at 0.5 Hz. At slow_cold it exceeds the pseudo-resistors (2.3e-14 S a
+well), so the DC level of each well in the op is set there by the
+junction shunts, equally on both wells of a pair. A release from power-down
+is simulated from the precharged wells and does not depend on it.
+
+5.2 Input selector leakage
+--------------------------
+At fast_hot the selector drew 37 nA in and out of power-down. Twelve
+minimum-length pfet_01v8 devices in its inverters leak 2.9 nA each at
+zero Vgs (0.69 nA per 0.42 um of width at l = 0.15 um, 0.08 pA at
+l = 0.5 um). Every logic PMOS of the selector is now 0.5 um long, and the
+selector draws 0.08 nA from vdd in power-down at fast_hot.
+
+With the preamplifier parked at vdd through power-down, each off lvt PMOS
+of the vin path sits at zero Vgs and leaked about 1.4 uA into its input
+and from there into vcm, which pulled vcm away in the first circuit. The
+vin path is now a T of two lvt PMOS switches whose middle node is tied to
+vss while the path is off, so that current goes to vss; vcm then takes
+0.05 nA. The NMOS halves of the transmission gates were dropped, because
+at vcm and slow_cold they conduct a hundred times less than the PMOS.
+
+5.3 Series resistor of C1 withdrawn
+-----------------------------------
+The lead resistor of 4.2 made the low-pass a pole-zero pair and is gone.
+C1 is on x directly. The follower delays are now corrected by a small
+copy of TA1 in positive feedback on x (xneg in DDTA1), whose conductance
+of about -1 % of gm1 leaves the all-pass quadrature where it is and moves
+only the low-pass pole.
+
+5.4 TA2 driven directly
+-----------------------
+TA2's 1:3 capacitor dividers tripled its input noise. TA2 is now the
+same circuit as TA1, driven on its wells by vo1 and vcm, and R1 is
+3.2 MOhm (res_high_po, l = 3500 um). In the first integration run at tt
+TA2's share of the noise referred from vo2 fell from 180 uVrms to 20 uVrms.

@@ -36,11 +36,11 @@ The eleven findings of the first review are listed in the following table.
        followers, TA1's finite gain and DDCC2's CB on x put the LP pole
        about 13 % above quadrature with 60 nA second stages.
      - blocks pole_after_trim
-     - Second stages of 130 nA and 290 nA, cascoded TA1 output, 1 pF
-       next-stage budget on vo1, and a res_high_po resistor in series with
-       C1. The LP pole lies within 0.984 to 1.014 times the quadrature over
-       the thirty trimmed samples, and every trimmed pole is within
-       493.1 to 512.1 Hz.
+     - Second stages of 130 nA and 290 nA, cascoded TA1 output and 1 pF
+       next-stage budget on vo1. The res_high_po resistor first put in
+       series with C1 was withdrawn after the first circuit (finding 12),
+       because its zero flattened the low-pass. A small copy of TA1 in
+       positive feedback on x now takes its place.
      - trim bench (quadrature frequency and pole-to-quadrature ratio),
        loop bench (unity-gain frequencies)
    * - 2
@@ -55,8 +55,12 @@ The eleven findings of the first review are listed in the following table.
        is near -19 dBc unlinearized.
      - blocks lowpass_thd_vo2
      - 1:3 capacitor dividers on both TA2 bulks and R1 three times
-       larger.
-     - thd bench (HD2 and HD3 of both outputs)
+       larger. Withdrawn after the first circuit (finding 14), because the
+       dividers tripled TA2's noise. TA2 is now driven directly, its pair
+       balanced by the crossed replica gates, with an injection device
+       that cancels the body-effect curvature.
+     - thd bench (HD2 and HD3 of both outputs), lowpass_thd_vo2 and its
+       mismatch row
    * - 4
      - The noise budget does not close with the kit's flicker
        coefficients (54 uV at tt, 66 uV at fast_hot).
@@ -159,3 +163,119 @@ simulation that shows it, as the following table records.
        39.2 degrees in power-down at tt. Open and listed.
      - loop bench, vcm_phase_margin_active and
        vcm_phase_margin_powerdown rows
+
+4. Findings from the first whole circuit
+========================================
+
+The first whole circuit ran on transistors, and its runs and a read of
+its netlists showed the plan faults below, together with those of a
+review of the revised plan by hand calculation. Each is fixed in the plan,
+and none eased a limit. The following table gives them in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The resistor in series with C1 makes the low-pass a pole-zero pair:
+       the slope from 2 to 20 kHz read -13.3 dB/decade at tt, and at fs
+       the trimmed pole fell to 362 to 487 Hz.
+     - blocks lowpass_single_pole, pole_after_trim, pole_drift
+     - Resistor withdrawn, C1 on x directly.
+     - lowpass_single_pole; trim bench ratio at all five corners
+   * - 13
+     - vo1 does not follow x above 5 kHz: DDCC1's wn well couples the
+       input through its yn2 CB into vo1, where DDCC2's output impedance
+       has risen.
+     - blocks lowpass_single_pole
+     - DDCC2's closed-loop output impedance held to 22 kOhm at 20 kHz.
+     - func bench (vo1 and x at 5, 10 and 20 kHz)
+   * - 14
+     - TA2's 1:3 dividers make vo2 four times too noisy (190.6 uVrms).
+     - blocks input_noise
+     - TA2 driven directly, R1 of 3.2 MOhm.
+     - noise bench (worse of vo1 and vo2, with block shares)
+   * - 15
+     - The TA structure has an excess noise factor near 51, 95 % of it
+       from its NMOS mirrors.
+     - blocks input_noise
+     - One tail sink shared through the split linearization resistor, so
+       its noise is common-mode; degenerated 1:k mirrors; no mirror gain
+       above 1.3.
+     - noise bench; TA block runs of xi
+   * - 16
+     - No operating point at 0 C: the wells' only DC paths are cut-off
+       pseudo-resistors and junctions.
+     - blocks every slow_cold row
+     - The cause was shown to be Newton's method with gmin of 1e-15 S
+       (design notes, section 5.1); gmin is 1e-14 S.
+     - every bench at slow_cold, with no transient-fallback note
+   * - 17
+     - vcm_gen loses regulation in power-down at fast_hot (0.748 V) and at
+       ss, 27 C and 0.85 V (21 mV low).
+     - blocks powerdown_current, risks wakeup
+     - A regulator that sources and sinks, holding vcm within 10 mV in
+       both states.
+     - loop bench (both margins); wakeup bench (vcm at release)
+   * - 18
+     - insel leaks 37 nA at fast_hot.
+     - blocks powerdown_current
+     - 0.5 um logic PMOS; vin path a T tied to vss when off.
+     - supply bench at fast_hot
+   * - 19
+     - The DAC cannot reach the sf die: 65.3 to 84.6 degrees over the
+       codes.
+     - blocks pole_after_trim at sf
+     - TA1's gm follows Iset1 with an exponent of 0.92 to 1.00 at the five
+       process corners (TA block sweep).
+     - pole_after_trim and pole_drift at sf and fs
+   * - 20
+     - The release kick leaves DDCC2's wells 45 mV low, and active power
+       reads 1.61 uW against 1.44 uW at the operating point.
+     - blocks active_power
+     - No well more than 5 mV from vcm after release.
+     - active_power_settled row (3 ms against 20 ms after release)
+   * - 21
+     - The fixed terms of the pole-to-quadrature ratio fill its budget.
+     - blocks pole_after_trim
+     - Negative conductance on x from a small copy of TA1 biased from
+       Iset1.
+     - trim bench ratio at all five corners and ten seeds
+   * - 22
+     - The DDCC noise lines were below the first circuit's readings with
+       no change named.
+     - blocks input_noise
+     - Each noise line names its change.
+     - noise bench block shares
+   * - 23
+     - DDCC2's current is set by the stopband feedthrough.
+     - blocks lowpass_single_pole, risks active_power
+     - DDCC2's share is set first, from |Z(vo1)| of 22 kOhm at 20 kHz.
+     - func bench stopband figures; supply bench
+   * - 24
+     - A diode-connected replica conducts when its gate line is raised.
+     - risks powerdown_current
+     - Each replica's diode link opens in power-down before its line is
+       pulled off.
+     - supply bench at fast_hot
+   * - 25
+     - The DAC's reach at sf depends on TA1's gm law (exponent near 0.6
+       there).
+     - blocks pole_after_trim at sf
+     - Light degeneration; exponent 0.92 to 1.00 at the five process
+       corners in the TA block sweep.
+     - pole_after_trim at sf
+   * - 26
+     - An input at vdd during power-down left vcm at 0.892 V and the
+       filter unsettled for seconds, while the bench read 2.86 ms from
+       its own record's end.
+     - blocks wakeup
+     - vcm_gen sinks; the input selector sends the parked input's leakage
+       to vss; the bench starts from vss and from vdd as well and judges
+       settling against the active operating value.
+     - wakeup bench, all four starts; wakeup_mismatch

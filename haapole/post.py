@@ -23,8 +23,11 @@ def _path(folder, name):
 # func
 # ------------------------------------------------------------------------
 
+STOPBAND_HZ = (5e3, 10e3, 20e3)
+
+
 def func(folder):
-    freq, (vo1, vo2, ta2) = measure.read_complex(_path(folder, "func_ac.txt"), 3)
+    freq, (vo1, vo2, ta2, x) = measure.read_complex(_path(folder, "func_ac.txt"), 4)
     pole = measure.pole_3db(freq, vo1)
     slope = measure.slope_db_per_decade(freq, vo1, 4 * POLE_NOMINAL_HZ, 40 * POLE_NOMINAL_HZ)
 
@@ -34,13 +37,17 @@ def func(folder):
     low = 4 * freq[0]
     gain = abs(measure.gain_at(freq, vo2, low) / measure.gain_at(freq, vo1, low))
     gm2 = abs(measure.gain_at(freq, ta2, low))
-    return {
+    figures = {
         "lp_pole_hz": pole,
         "lp_slope_db_dec": slope,
         "vo2_gain": gain,
         "gm2_r1": gm2 * r1,
         "vo2_gain_error_pct": 100 * abs(gain / (gm2 * r1) - 1),
     }
+    for at in STOPBAND_HZ:
+        for name, response in (("vo1", vo1), ("x", x)):
+            figures[f"{name}_{at / 1e3:g}k_db"] = 20 * math.log10(abs(measure.gain_at(freq, response, at)))
+    return figures
 
 
 # ------------------------------------------------------------------------
@@ -100,29 +107,55 @@ def modes(folder):
 RELEASE_S = 1.1e-3
 SETTLE_SHARE = 0.01
 PROBES = ("x", "w1", "ddcc1_wp", "ddcc1_wn")
+STARTS = ("op", "ramp", "vss", "vdd")
 
 
-def _settle(path):
+def active_levels(path):
+    """vo1 and the probes against vcm at the active operating point, in volts."""
+    named = read_named(path)
+    try:
+        vcm = named["v(vcm)"]
+        levels = {"vo1": named["v(vo1)"] - vcm}
+        levels.update({name: named[column] - vcm for name, column in zip(PROBES, PROBE_COLUMNS)})
+    except KeyError as error:
+        raise measure.MeasureError(f"{path}: no column {error}") from error
+    return levels
+
+
+PROBE_COLUMNS = ("v(xdut.x)", "v(xdut.xcore.w1)", "v(xdut.xcore.xddta1.xddcc.wp)", "v(xdut.xcore.xddta1.xddcc.wn)")
+
+
+def settle_from(path, active):
+    """Settling time after release against the active operating value, and the levels at release.
+
+    The band is a share of the step from vcm to the active level of vo1; a
+    record that ends outside it fails."""
     columns = measure.read_columns(path, 2 * (2 + len(PROBES)))
     time, (vo1, vcm, *probes) = columns[0], columns[1::2]
-    out = vo1 - vcm
-    final = measure.average(time, out, time[-1] - 0.2e-3, time[-1])
-    settle = measure.settle_time(time, out, RELEASE_S, final, SETTLE_SHARE * abs(final))
-    at_release = {name: float(np.interp(RELEASE_S, time, probe - vcm)) * 1e3 for name, probe in zip(PROBES, probes)}
-    at_release["vo1"] = float(np.interp(RELEASE_S, time, out)) * 1e3
-    return settle * 1e3, at_release
+    final = active["vo1"]
+    settle = measure.settle_time(time, vo1 - vcm, RELEASE_S, final, SETTLE_SHARE * abs(final))
+    at_release = {name: float(np.interp(RELEASE_S, time, probe - vcm)) for name, probe in zip(PROBES, probes)}
+    at_release["vo1"] = float(np.interp(RELEASE_S, time, vo1 - vcm))
+    return settle, at_release
 
 
 def wakeup(folder):
-    figures = {}
-    settle_op, release_op = _settle(_path(folder, "wakeup_op.txt"))
-    settle_ramp, _ = _settle(_path(folder, "wakeup_ramp.txt"))
-    figures["settle_ms"] = max(settle_op, settle_ramp)
-    figures["settle_op_ms"] = settle_op
-    figures["settle_ramp_ms"] = settle_ramp
-    for name, value in release_op.items():
-        figures[f"{name}_at_release_mv"] = value
-    return figures
+    figures, errors, settles = {}, [], []
+    active = active_levels(_path(folder, "wakeup_active.txt"))
+    for start in STARTS:
+        try:
+            settle, at_release = settle_from(_path(folder, f"wakeup_{start}.txt"), active)
+        except (OSError, measure.MeasureError) as error:
+            errors.append(f"start {start}: {error}")
+            continue
+        settles.append(settle)
+        figures[f"settle_{start}_ms"] = settle * 1e3
+        if start == "op":
+            for name, value in at_release.items():
+                figures[f"{name}_at_release_mv"] = 1e3 * (value - active[name])
+    if not errors:
+        figures["settle_ms"] = max(settles) * 1e3
+    return figures, errors
 
 
 # ------------------------------------------------------------------------
@@ -130,15 +163,21 @@ def wakeup(folder):
 # ------------------------------------------------------------------------
 
 POWERDOWN_WINDOW = (0.6e-3, 0.95e-3)
-ACTIVE_WINDOW = (3.5e-3, 3.95e-3)
+ACTIVE_WINDOWS = {"3ms": (4.0e-3, 4.5e-3), "20ms": (21.0e-3, 21.5e-3)}
+AGREEMENT_PCT = 3.0
 
 
 def supply(folder):
+    """Power-down current, and active power 3 ms and 20 ms after the release at 1 ms."""
     columns = measure.read_columns(_path(folder, "supply_tran.txt"), 4)
     time, current, voltage = columns[0], columns[1], columns[3]
-    powerdown = measure.average(time, current, *POWERDOWN_WINDOW)
-    active = measure.average(time, current * voltage, *ACTIVE_WINDOW)
-    return {"active_uw": active * 1e6, "pd_na": powerdown * 1e9}
+    figures = {"pd_na": measure.average(time, current, *POWERDOWN_WINDOW) * 1e9}
+    for name, window in ACTIVE_WINDOWS.items():
+        figures[f"active_{name}_uw"] = measure.average(time, current * voltage, *window) * 1e6
+    early, late = figures["active_3ms_uw"], figures["active_20ms_uw"]
+    figures["active_uw"] = max(early, late)
+    figures["active_change_pct"] = 100 * abs(late - early) / late
+    return figures
 
 
 # ------------------------------------------------------------------------
@@ -164,13 +203,18 @@ LOOPS = ("ddcc1", "ddcc2", "vcm_active", "vcm_powerdown")
 
 
 def loop(folder):
-    figures = {}
+    """Margin and unity-gain frequency of each loop; a loop that cannot be read is reported and left out."""
+    figures, errors = {}, []
     for name in LOOPS:
-        freq, (gain,) = measure.read_complex(_path(folder, f"loop_{name}.txt"), 1)
-        unity, margin = measure.loop_margin(freq, gain)
+        try:
+            freq, (gain,) = measure.read_complex(_path(folder, f"loop_{name}.txt"), 1)
+            unity, margin = measure.loop_margin(freq, gain)
+        except (OSError, measure.MeasureError) as error:
+            errors.append(f"{name}: {error}")
+            continue
         figures[f"{name}_pm_deg"] = margin
         figures[f"{name}_ugf_hz"] = unity
-    return figures
+    return figures, errors
 
 
 # ------------------------------------------------------------------------
@@ -181,7 +225,7 @@ BLOCKS = (
     ("xdut.xcore.xddta1.xddcc.", "ddcc1"), ("xdut.xcore.xddta1.xta.", "ta1"),
     ("xdut.xcore.xddta2.xddcc.", "ddcc2"), ("xdut.xcore.xddta2.xta.", "ta2"),
     ("xdut.xsel.", "insel"), ("xdut.xvcm.", "vcm_gen"), ("xdut.xbias.", "bias"),
-    ("xdut.xdac.", "idac5"), ("xdut.xr1.", "r1"), ("xdut.xrlead", "rlead"),
+    ("xdut.xdac.", "idac5"), ("xdut.xr1.", "r1"), ("xdut.xc1", "c1"),
 )
 TOTAL = "inoise_total"
 
@@ -252,9 +296,14 @@ def main(argv):
     except (OSError, measure.MeasureError, ValueError) as error:
         print(f"post {argv[1]}: {error}", file=sys.stderr)
         return 1
+    # A bench of several independent figures returns the ones it could read
+    # and the reasons for those it could not; the missing ones fail their rows.
+    figures, errors = figures if isinstance(figures, tuple) else (figures, [])
+    for error in errors:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if figures else 1
 
 
 if __name__ == "__main__":

@@ -96,3 +96,43 @@ class Session:
             pairs = np.ctypeslib.as_array(info.contents.complex, shape=(2 * count,)).copy()
             return pairs[0::2] + 1j * pairs[1::2]
         return np.ctypeslib.as_array(info.contents.real, shape=(count,)).copy()
+
+
+# ------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"""^\.inc(?:lude)?\s+['"]?([^'"\s]+)""", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
+
+
+def subcircuits(path):
+    """Lower-case names of the subcircuits that a netlist file defines."""
+    with open(path) as handle:
+        return {match[1].lower() for match in map(SUBCKT.match, handle) if match}
+
+
+def inline(path, skip, seen=None):
+    """A file's lines with its includes written out, less the subcircuits named in skip.
+
+    A command bench gets the signed-off cells (schematic or extracted) in one
+    netlist, so the project's own definitions of those cells must not follow."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines, dropping = [], False
+    with open(path) as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            include, subckt = INCLUDE.match(line), SUBCKT.match(line)
+            if subckt:
+                dropping = subckt[1].lower() in skip
+            if include and not dropping:
+                lines += inline(os.path.join(os.path.dirname(path), include[1]), skip, seen)
+            elif not dropping:
+                lines.append(line)
+            if dropping and re.match(r"^\.ends\b", line, re.I):
+                dropping = False
+    return lines

@@ -71,18 +71,20 @@ def _bits(code):
 
 def deck(header, netlist, root):
     """The trim deck: the macro in its bench fixture, all pins on sources."""
-    lines = [
+    from haapole.spice import inline, subcircuits
+
+    signed = subcircuits(netlist)
+    return [
         "haapole trim",
         f".include {header}",
         f".include {netlist}",
-        *[f".include {root}/spice/{name}.spice" for name in ("ta2", "ddta", "haapole_core", "haapole")],
+        *inline(os.path.join(root, "spice", "haapole.spice"), signed),
         ".param s1=0 s2=1 s3=1 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1",
-        f".include {root}/benches/fixture.spice",
+        *inline(os.path.join(root, "benches", "fixture.spice"), signed),
         "ven en_drv 0 {vdig}",
         "ren en_drv en 1k",
         "vsig pre vcm dc 0 ac 1",
     ]
-    return lines
 
 
 class Die:

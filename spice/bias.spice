@@ -65,7 +65,7 @@ xsw_rail prail    enb      vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5   ad=5.8  
 * fully with the rail at release and put 0.7 uA into the DDCC and TA bias
 * diodes.
 xpd_rail prail    enb      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd_gate pgate    enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpd_gate pgate    enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * PMOS diode
 xp_diode prail    pgate    pgate  vdd bias_punit

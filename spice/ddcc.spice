@@ -2,10 +2,11 @@
 * ddcc.spice  multiple-input bulk-driven DDCC front end
 * ------------------------------------------------------------------------
 .subckt ddcc yp1 yp2 yn1 yn2 w bias en vdd vcm vss
-+ params: cb=15 kin=10 k2=6.5 cc=1 rz=1.5 lnm=5 lp=8
++ params: cb=15 kin=10 k2=6.5 kc=5 cc=1 rz=1.5 lnm=5 lp=8 wpair=400 lpair=1.25
 * cb and cc are in pF and rz in MOhm. kin and k2 are the currents of one
-* input branch and of xm10 over the bias port current. lnm is the length
-* of the loads and of xm10, xm11, and lp that of the PMOS mirror.
+* input branch and of xm10 over the bias port current, kc the ratio of
+* xm10 to the xm11 copy. lnm is the length of the loads and of xm10, xm11,
+* lp that of the PMOS mirror, wpair and lpair the input device size.
 
 * ------------------------------------------------------------------------
 * enable buffer
@@ -26,8 +27,8 @@ xb1   rep  bias vss vss sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd
 
 * pair gate replica, near 1/(2 kin) of one input device; the extra width
 * offsets the input wells sitting a few mV below vcm
-xrep  rep  gate vcm vcm sky130_fd_pr__pfet_01v8_lvt w={208/kin} l=1.25
-+ ad={60/kin} as={60/kin} pd={2*(208/kin+0.29)} ps={2*(208/kin+0.29)}
+xrep  rep  gate vcm vcm sky130_fd_pr__pfet_01v8_lvt w={0.52*wpair/kin} l={lpair}
++ ad={0.15*wpair/kin} as={0.15*wpair/kin} pd={2*(0.52*wpair/kin+0.29)} ps={2*(0.52*wpair/kin+0.29)}
 xrsw  rep  eni  gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------
@@ -37,8 +38,10 @@ xrsw  rep  eni  gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29  as=0.29  pd
 * Junctions are those of 20 fingers of 20 um with sources outside. The drain
 * junction leaks out of the well and sets its DC level below vcm, so its
 * perimeter is kept to the gate edges.
-xm1   d1   gate vcm wp  sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=412 ps=453
-xm2   d2   gate vcm wn  sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=412 ps=453
+xm1   d1   gate vcm wp  sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair}
++ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.1325*wpair}
+xm2   d2   gate vcm wn  sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair}
++ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.1325*wpair}
 
 * loads, 840 um2 a side at lnm = 5; W/L = 19 keeps the drains 100 mV below vcm.
 * A short lnm is for a follower whose noise the filter loop shapes away: the
@@ -64,13 +67,13 @@ xm10  x10  d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={33.6*lnm*k2/kin} l={lnm}
 + ad={9.74*lnm*k2/kin} as={9.74*lnm*k2/kin} pd={2*(33.6*lnm*k2/kin+0.29)} ps={2*(33.6*lnm*k2/kin+0.29)}
 xm10c w    casc x10 vss sky130_fd_pr__nfet_01v8_lvt w={67*k2/kin} l=2
 + ad={19.4*k2/kin} as={19.4*k2/kin} pd={2*(67*k2/kin+0.29)} ps={2*(67*k2/kin+0.29)}
-xm11  x11  d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={6.72*lnm*k2/kin} l={lnm}
-+ ad={1.95*lnm*k2/kin} as={1.95*lnm*k2/kin} pd={2*(6.72*lnm*k2/kin+0.29)} ps={2*(6.72*lnm*k2/kin+0.29)}
-xm11c mir  casc x11 vss sky130_fd_pr__nfet_01v8_lvt w={13.4*k2/kin} l=2
-+ ad={3.89*k2/kin} as={3.89*k2/kin} pd={2*(13.4*k2/kin+0.29)} ps={2*(13.4*k2/kin+0.29)}
+xm11  x11  d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={33.6*lnm*k2/kin/kc} l={lnm}
++ ad={9.75*lnm*k2/kin/kc} as={9.75*lnm*k2/kin/kc} pd={2*(33.6*lnm*k2/kin/kc+0.29)} ps={2*(33.6*lnm*k2/kin/kc+0.29)}
+xm11c mir  casc x11 vss sky130_fd_pr__nfet_01v8_lvt w={67*k2/kin/kc} l=2
++ ad={19.45*k2/kin/kc} as={19.45*k2/kin/kc} pd={2*(67*k2/kin/kc+0.29)} ps={2*(67*k2/kin/kc+0.29)}
 * lp trades output resistance for the mirror pole, which sits near the crossover
-xm12  mir  mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={0.65*lp*k2} l={lp}
-+ ad={0.19*lp*k2} as={0.19*lp*k2} pd={2*(0.65*lp*k2+0.29)} ps={2*(0.65*lp*k2+0.29)}
+xm12  mir  mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={3.25*lp*k2/kc} l={lp}
++ ad={0.95*lp*k2/kc} as={0.95*lp*k2/kc} pd={2*(3.25*lp*k2/kc+0.29)} ps={2*(3.25*lp*k2/kc+0.29)}
 xm9   w    mir  vsw vdd sky130_fd_pr__pfet_01v8_lvt w={3.25*lp*k2} l={lp}
 + ad={0.94*lp*k2} as={0.94*lp*k2} pd={2*(3.25*lp*k2+0.29)} ps={2*(3.25*lp*k2+0.29)}
 
@@ -111,8 +114,8 @@ xrn3  loop_in wn wn pseudores
 vloop w loop_in dc 0 ac 0
 
 * well to substrate, about 1000 um2 around the device and its pseudo-resistors
-xdp   vss  wp  sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
-xdn   vss  wn  sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
+xdp   vss  wp  sky130_fd_pr__model__parasitic__diode_pw2dn area={2*wpair*lpair} perim={130*sqrt(wpair*lpair/500)}
+xdn   vss  wn  sky130_fd_pr__model__parasitic__diode_pw2dn area={2*wpair*lpair} perim={130*sqrt(wpair*lpair/500)}
 
 * ------------------------------------------------------------------------
 * power-down

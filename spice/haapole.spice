@@ -2,6 +2,12 @@
 * haapole.spice  first-order versatile filter macro, top level
 * ------------------------------------------------------------------------
 
+.include haapole_core.spice
+.include vcm_gen.spice
+.include bias.spice
+.include idac5.spice
+.include insel.spice
+
 .subckt haapole vin vo1 vo2 vcm iref sel4 sel3 sel2 sel1 code4 code3 code2 code1 code0 en vdd vss
 
 * ------------------------------------------------------------------------
@@ -17,23 +23,18 @@ xdac  code4 code3 code2 code1 code0 idac iset1 en vdd vss idac5
 xsel  vin sel4 sel3 sel2 sel1 en in1 in2 in3 in4 vdd vcm vss insel
 xcore in1 in2 in3 in4 x vo1 vo2 ib1 ib2 iset1 iset2 en vdd vcm vss haapole_core
 
-* Lead resistor in series with C1. Its zero cancels the delay of the two
-* DDCC followers in the pole loop, which would otherwise put the low-pass
-* pole about 8 % above the all-pass quadrature that the trim reads.
-xrlead x c1_top vss sky130_fd_pr__res_high_po w=0.35 l=280
-
 * C1, 100 pF in ten 10 pF units, bottom plate on vcm like every other
 * signal reference
-xc1_0 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_1 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_2 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_3 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_4 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_5 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_6 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_7 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_8 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xc1_9 c1_top vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_0 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_1 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_2 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_3 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_4 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_5 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_6 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_7 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_8 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xc1_9 x vcm sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * R1, gm2 R1 = 1
 xr1 vo2 vcm vss haapole_r1
@@ -45,5 +46,5 @@ xr1 vo2 vcm vss haapole_r1
 * A subcircuit of its own, so the func testbench measures the same resistor.
 
 .subckt haapole_r1 a b sub
-xr a b sub sky130_fd_pr__res_high_po w=0.35 l=13290
+xr a b sub sky130_fd_pr__res_high_po w=0.35 l=3500
 .ends haapole_r1

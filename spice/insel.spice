@@ -5,54 +5,66 @@
 * ------------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------------
-* Regular-threshold devices throughout, so the logic adds little leakage at
-* fast_hot. The first inverter of each pin takes a gate level up to 1.8 V.
+* Regular-threshold devices throughout. The PMOS are 0.5 um long because a
+* 0.15 um pfet_01v8 leaks 0.7 nA per 0.42 um of width at fast_hot, and the
+* first circuit's selector drew 37 nA that way. The first inverter of each
+* pin takes a gate level up to 1.8 V.
 
 .subckt insel_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends insel_inv
 
 .subckt insel_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends insel_nand2
 
 .subckt insel_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends insel_nor2
 
 * ------------------------------------------------------------------------
-* Transmission gate
+* Switches
 * ------------------------------------------------------------------------
-* lvt devices, 40 um each: 90 kOhm at vcm, ss, 0 C and 0.85 V, so the
-* switch adds under 0.3 degrees of phase to a 15 pF CB at 500 Hz.
+* lvt PMOS only: at ss, 0 C and 0.85 V an nfet_01v8_lvt of the same size
+* conducts a hundred times less at vcm, and a regular pfet not at all.
+* 80 um gives about 22 kOhm, so two in series add under 0.2 degrees of
+* phase to a 15 pF CB at 500 Hz.
 
-.subckt insel_tgate a b on off vdd vss
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
-.ends insel_tgate
+.subckt insel_switch a b off vdd
+xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+.ends insel_switch
 
 * ------------------------------------------------------------------------
 * One input
 * ------------------------------------------------------------------------
 * The cross-coupled NOR pair makes the two switch drives non-overlapping:
 * each side can rise only after the other has fallen.
+* The vin path is a T: while it is off its middle node is tied to vss.
+* With the preamplifier parked at vdd through power-down, a single lvt
+* PMOS at zero Vgs leaks about 1.4 uA at fast_hot, which vcm_gen would have
+* to sink; the T sends that to vss instead, and its inner switch then sees
+* vcm against vss with its gate at vdd. The tie follows to_vcm, which
+* rises only once the vin path is off.
 
 .subckt insel_channel vin s sb out vdd vcm vss
 xnor_vin sb to_vcm  to_vin vdd vss insel_nor2
 xnor_vcm s  to_vin  to_vcm vdd vss insel_nor2
 xinv_vin to_vin to_vin_b vdd vss insel_inv
 xinv_vcm to_vcm to_vcm_b vdd vss insel_inv
-xtg_vin vin out to_vin to_vin_b vdd vss insel_tgate
-xtg_vcm vcm out to_vcm to_vcm_b vdd vss insel_tgate
-* wire estimate
+xsw_vin  vin mid to_vin_b vdd insel_switch
+xsw_mid  mid out to_vin_b vdd insel_switch
+xtie     mid to_vcm   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw_vcm  vcm out to_vcm_b vdd insel_switch
+* wire estimates
 cwire out vss 20f
+cmid  mid vss 10f
 .ends insel_channel
 
 * ------------------------------------------------------------------------

@@ -1,87 +1,109 @@
 * ------------------------------------------------------------------------
 * ta.spice  bulk-driven non-tailed transconductance amplifier
 * ------------------------------------------------------------------------
-* Each side has a half-size diode replica and a pair device in one n-well
-* (the inp or inn bulk). Each pair device takes its gate from the opposite
-* replica, and rlin joins the two replica drains. A common-mode step on
-* both wells moves both replica gates by the same bulk shift, so the pair
-* currents only see the difference of the wells. The output is
-* 2 (i(inn side) - i(inp side)).
+* Each pair device takes its gate from the diode replica in the opposite
+* well, so the output goes as sinh of the well difference. The replicas
+* share one tail sink through the two halves of rlin, which makes the
+* sink's noise common-mode. Both paths to the output are 1:k degenerated
+* mirrors. TA2 takes the defaults. TA1 and its copy must set winj=0.42,
+* and TA1 also wsink=8 and k=1.25, to stay at their trimmed values.
 
-.subckt ta inp inn out iset en vdd vcm vss rlin=1200 warea=2400 wperim=200
+.subckt ta inp inn out iset en vdd vcm vss
++ rlin=2000 wr=160 wset=8 wsink=10.8 wm=320 wq=160 lm=8 rn=3000 rp=5000 k=1.32
++ warea=2400 wperim=200 winj=52
 
 * enable buffer
 xenn   disable en      vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xenp   disable en      vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xonn   enable  disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-xonp   enable  disable vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xonp   enable  disable vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-* bias input, five units so each sink takes exactly iset/5
-* The units sit under a cascode so that their drains are near the replica
-* drains. With the drains at Vgs the sinks were 6 % short at 0 C and the
-* error moved gm over temperature.
-xsetc  iset    vbn     sref    vss     sky130_fd_pr__nfet_01v8_lvt  w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-xset1  sref    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-xset2  sref    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-xset3  sref    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-xset4  sref    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-xset5  sref    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+* ------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------
+* The tail takes wsink/(2 wset) of iset, 0.68 iset in TA2.
+xset1  iset    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wset}  l=8  ad={0.29*wset} as={0.29*wset} pd={2*wset+0.6} ps={2*wset+0.6}
+xset2  iset    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wset}  l=8  ad={0.29*wset} as={0.29*wset} pd={2*wset+0.6} ps={2*wset+0.6}
+xset3  iset    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wset}  l=8  ad={0.29*wset} as={0.29*wset} pd={2*wset+0.6} ps={2*wset+0.6}
+xset4  iset    iset    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wset}  l=8  ad={0.29*wset} as={0.29*wset} pd={2*wset+0.6} ps={2*wset+0.6}
 xbpass iset    enable  nb      vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xbgnd  nb      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-* replica sinks, iset/5 each, l = 8 for low drain sensitivity
-xsinkp dp      nb      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn dn      nb      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+* tail sink
+xsink1 tail    nb      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wsink} l=8 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.6} ps={2*wsink+0.6}
+xsink2 tail    nb      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w={wsink} l=8 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.6} ps={2*wsink+0.6}
 
-* replicas and pair
-* w/l = 10 keeps the replica saturated at fast_hot and its sink saturated
-* at slow_cold. l = 8 holds the pair-to-replica ratio over temperature
-* and keeps the pair flicker low (1280 um2 a pair device).
-xrepp  dp      gp      vcm     inp     sky130_fd_pr__pfet_01v8_lvt  w=80    l=8     ad=23.2   as=23.2   pd=160.6  ps=160.6
-xrepn  dn      gn      vcm     inn     sky130_fd_pr__pfet_01v8_lvt  w=80    l=8     ad=23.2   as=23.2   pd=160.6  ps=160.6
-xpairp ap      gn      vcm     inp     sky130_fd_pr__pfet_01v8_lvt  w=160   l=8     ad=46.4   as=46.4   pd=320.6  ps=320.6
-xpairn an      gp      vcm     inn     sky130_fd_pr__pfet_01v8_lvt  w=160   l=8     ad=46.4   as=46.4   pd=320.6  ps=320.6
+* ------------------------------------------------------------------------
+* Replicas and pair
+* ------------------------------------------------------------------------
+* W/L = 20 is a compromise. It lifts the replica gates to 0.1 V at
+* slow_cold, where the tail is short of headroom, and still leaves the
+* replica 60 mV of Vsd at fast_hot.
+xrepp  dp      gp      vcm     inp     sky130_fd_pr__pfet_01v8_lvt  w={wr}    l=8  ad={0.29*wr} as={0.29*wr} pd={2*wr+0.6} ps={2*wr+0.6}
+xrepn  dn      gn      vcm     inn     sky130_fd_pr__pfet_01v8_lvt  w={wr}    l=8  ad={0.29*wr} as={0.29*wr} pd={2*wr+0.6} ps={2*wr+0.6}
+xpairp ap      gn      vcm     inp     sky130_fd_pr__pfet_01v8_lvt  w={2*wr}  l=8  ad={0.58*wr} as={0.58*wr} pd={4*wr+0.6} ps={4*wr+0.6}
+xpairn an      gp      vcm     inn     sky130_fd_pr__pfet_01v8_lvt  w={2*wr}  l=8  ad={0.58*wr} as={0.58*wr} pd={4*wr+0.6} ps={4*wr+0.6}
 
-* linearization resistor, 1.1 MOhm sets gm = 0.314 uS at iset = 50 nA
-xrlin  dp      dn      vss     sky130_fd_pr__res_high_po    w=0.35  l={rlin}
+* second-harmonic trim
+* With one well driven, the body-effect curvature of the inp devices and
+* the tail sink's drop out of saturation at slow_cold both lower gm as inp
+* rises. A pair-like device in the inp well supplies part of the tail
+* current from vcm, so gm rises with inp instead. winj = 52 centres HD2 of
+* TA2 between slow_cold and tt.
+xinj   tail    gn      vcm     inp     sky130_fd_pr__pfet_01v8_lvt  w={winj}  l=8  ad={0.29*winj} as={0.29*winj} pd={2*winj+0.6} ps={2*winj+0.6}
+
+* linearization resistor, split around the tail
+* A short rlin (rho near 0.5) keeps the tail 20 mV higher at slow_cold.
+* The third harmonic then comes from the compressive side and stays below
+* -48 dBc at 50 mV.
+xrlinp dp      tail    vss     sky130_fd_pr__res_high_po    w=0.35  l={rlin/2}
+xrlinn dn      tail    vss     sky130_fd_pr__res_high_po    w=0.35  l={rlin/2}
 
 * replica gate switches
 * The diode link is opened in power-down so that the gates can go to vdd
-* without forward-biasing a replica drain into its well. w = 2 keeps the
-* thermal noise of the closed switch off the pair gates.
-xgpass dp      enable  gp      vss     sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgnass dn      enable  gn      vss     sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* without forward-biasing a replica drain into its well. The link is lvt,
+* because a regular device passing 0.4 V at fs was nearly off and its
+* noise reached the pair gates.
+xgpass dp      enable  gp      vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnass dn      enable  gn      vss     sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xgpoff gp      enable  vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xgnoff gn      enable  vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xdpoff dp      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xdnoff dn      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-* cascode bias, long diodes leave about 5 Ut across each mirror device
-xbsink vbp     nb      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbpdio vbp     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20    ad=0.122  as=0.122  pd=1.42   ps=1.42
-xbpsrc vbn     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20    ad=0.122  as=0.122  pd=1.42   ps=1.42
-xbndio vbn     vbn     vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=20    ad=0.122  as=0.122  pd=1.42   ps=1.42
-xbpoff vbp     enable  vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-xbnoff vbn     disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* ------------------------------------------------------------------------
+* Output mirrors
+* ------------------------------------------------------------------------
+* Source resistors of about 65 mV (NMOS) and 105 mV (PMOS) at slow_cold
+* bring each mirror device's noise to about a third of its weak-inversion
+* value and raise the output resistance. The NMOS drop is what the pair
+* drains leave at slow_cold.
 
-* inp side, 1:2 to the output sink
-* Mirror devices of 320 um2 take their flicker below their thermal noise,
-* w/l = 20 keeps the pair drains 100 mV under vcm at slow_cold.
-xcasp  ap      vbn     sp      vss     sky130_fd_pr__nfet_01v8_lvt  w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-xdiop  sp      ap      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80    l=4     ad=23.2   as=23.2   pd=160.6  ps=160.6
-xmirp  so      ap      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=160   l=4     ad=46.4   as=46.4   pd=320.6  ps=320.6
-xcaso  out     vbn     so      vss     sky130_fd_pr__nfet_01v8_lvt  w=20    l=1     ad=5.8    as=5.8    pd=40.6   ps=40.6
+* inp side, 1:k sink
+xdiop  ap      ap      sdp     vss     sky130_fd_pr__nfet_01v8_lvt  w={wm}    l={lm} ad={0.29*wm} as={0.29*wm} pd={2*wm+0.6} ps={2*wm+0.6}
+xrdp   sdp     ntop     vss     sky130_fd_pr__res_high_po    w=0.35  l={rn}
+xmirp  out     ap      smp     vss     sky130_fd_pr__nfet_01v8_lvt  w={k*wm}  l={lm} ad={0.29*k*wm} as={0.29*k*wm} pd={2*k*wm+0.6} ps={2*k*wm+0.6}
+xrmp   smp     ntop     vss     sky130_fd_pr__res_high_po    w=0.35  l={rn/k}
 
-* inn side, 1:1 then 1:2 through the pmos mirror
-xcasn  an      vbn     sn      vss     sky130_fd_pr__nfet_01v8_lvt  w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-xdion  sn      an      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80    l=4     ad=23.2   as=23.2   pd=160.6  ps=160.6
-xmirn  sm      an      vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80    l=4     ad=23.2   as=23.2   pd=160.6  ps=160.6
-xcasm  pm      vbn     sm      vss     sky130_fd_pr__nfet_01v8_lvt  w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-xcpm   pm      vbp     tm      vdd     sky130_fd_pr__pfet_01v8_lvt  w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-xdpm   tm      pm      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=30    l=6     ad=8.7    as=8.7    pd=60.6   ps=60.6
-xmpo   to      pm      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=60    l=6     ad=17.4   as=17.4   pd=120.6  ps=120.6
-xcpo   out     vbp     to      vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1     ad=5.8    as=5.8    pd=40.6   ps=40.6
-xpmoff pm      enable  vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* inn side, 1:1 then 1:k through the pmos mirror
+xdion  an      an      sdn     vss     sky130_fd_pr__nfet_01v8_lvt  w={wm}    l={lm} ad={0.29*wm} as={0.29*wm} pd={2*wm+0.6} ps={2*wm+0.6}
+xrdn   sdn     ntop     vss     sky130_fd_pr__res_high_po    w=0.35  l={rn}
+xmirn  pm      an      smn     vss     sky130_fd_pr__nfet_01v8_lvt  w={wm}    l={lm} ad={0.29*wm} as={0.29*wm} pd={2*wm+0.6} ps={2*wm+0.6}
+xrmn   smn     ntop     vss     sky130_fd_pr__res_high_po    w=0.35  l={rn}
+xdpm   pm      pm      spm     vdd     sky130_fd_pr__pfet_01v8_lvt  w={wq}    l={lm} ad={0.29*wq} as={0.29*wq} pd={2*wq+0.6} ps={2*wq+0.6}
+xrdpm  qtop    spm     vss     sky130_fd_pr__res_high_po    w=0.35  l={rp}
+xmpo   out     pm      spo     vdd     sky130_fd_pr__pfet_01v8_lvt  w={k*wq}  l={lm} ad={0.29*k*wq} as={0.29*k*wq} pd={2*k*wq+0.6} ps={2*k*wq+0.6}
+xrmpo  qtop    spo     vss     sky130_fd_pr__res_high_po    w=0.35  l={rp/k}
+
+* mirror rails and gates off in power-down
+* The lvt mirror devices still conduct a few nA at zero Vgs at fast_hot,
+* so their resistors are switched from the rails by regular devices. The
+* pmos gates are left to float with their rail, because a gate pulled to
+* vdd drew about 2 nA from the output drain into vcm at fast_hot.
+xqsw   qtop    disable vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnsw   ntop    enable  vss     vss     sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xapoff ap      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xanoff an      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * output clamp, long devices to keep the off leakage off the output
 xclmpn out     disable vcm     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -90,6 +112,7 @@ xclmpp out     enable  vcm     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1 
 * well junctions
 xwellp vss     inp     sky130_fd_pr__model__parasitic__diode_pw2dn area={warea} perim={wperim}
 xwelln vss     inn     sky130_fd_pr__model__parasitic__diode_pw2dn area={warea} perim={wperim}
+
 * wire estimate
 cwirep inp     vss     5f
 cwiren inn     vss     5f

@@ -245,3 +245,96 @@ def test_noise_file_garbled(tmp_path):
         post.read_named(path)
     path.write_text("inoise_total onoise_total\n5e-5 2e-4\n")
     assert post.read_named(path)["onoise_total"] == 2e-4
+
+
+# ------------------------------------------------------------------------
+# Wake-up, supply and loop benches
+# ------------------------------------------------------------------------
+
+def write_columns(path, time, *waves):
+    """A wrdata file: each wave written beside its own copy of the time scale."""
+    rows = np.column_stack([column for wave in waves for column in (time, wave)])
+    np.savetxt(path, rows)
+
+
+def wakeup_record(path, final, tau, level=0.0):
+    time = np.linspace(0, 5e-3, 5001)
+    vcm = np.full_like(time, 0.5)
+    out = np.where(time < post.RELEASE_S, level, final + (level - final) * np.exp(-(time - post.RELEASE_S) / tau))
+    write_columns(path, time, vcm + out, vcm, *[vcm] * len(post.PROBES))
+
+
+def active_record(path, vo1):
+    names = ["v(vo1)", "v(vcm)", *post.PROBE_COLUMNS]
+    path.write_text(" ".join(names) + "\n" + " ".join(str(value) for value in [0.5 + vo1, 0.5] + [0.5] * len(post.PROBES)) + "\n")
+
+
+def test_wakeup_settles_against_the_active_level(tmp_path):
+    tau = 200e-6
+    active_record(tmp_path / "wakeup_active.txt", 0.05)
+    for start, level in zip(post.STARTS, (0.0, 0.0, -0.3, 0.3)):
+        wakeup_record(tmp_path / f"wakeup_{start}.txt", 0.05, tau, level)
+    figures, errors = post.wakeup(tmp_path)
+    assert not errors
+    assert figures["settle_op_ms"] == pytest.approx(1e3 * tau * math.log(100), rel=0.02)
+    assert figures["settle_vdd_ms"] == pytest.approx(1e3 * tau * math.log(0.25 / 0.0005), rel=0.02)
+    assert figures["settle_ms"] == max(figures[f"settle_{start}_ms"] for start in post.STARTS)
+
+
+def test_wakeup_that_ends_beside_the_active_level_fails(tmp_path):
+    active_record(tmp_path / "wakeup_active.txt", 0.05)
+    for start in post.STARTS:
+        wakeup_record(tmp_path / f"wakeup_{start}.txt", 0.05, 100e-6)
+    wakeup_record(tmp_path / "wakeup_vdd.txt", 0.04, 100e-6)
+    figures, errors = post.wakeup(tmp_path)
+    assert "settle_ms" not in figures and "settle_op_ms" in figures
+    assert len(errors) == 1 and errors[0].startswith("start vdd")
+
+
+def test_wakeup_without_active_level_fails(tmp_path):
+    with pytest.raises(OSError):
+        post.wakeup(tmp_path)
+    (tmp_path / "wakeup_active.txt").write_text("v(vo1) v(vcm)\n0.55 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        post.wakeup(tmp_path)
+
+
+def supply_record(path, late_ua):
+    time = np.linspace(0, 22e-3, 22001)
+    current = np.where(time < 1e-3, 12e-9, np.where(time < 10e-3, 1.5e-6, late_ua * 1e-6))
+    write_columns(path, time, current, np.full_like(time, 0.9))
+
+
+def test_supply_windows(tmp_path):
+    supply_record(tmp_path / "supply_tran.txt", 1.6)
+    figures = post.supply(tmp_path)
+    assert figures["pd_na"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["active_3ms_uw"] == pytest.approx(1.35, rel=1e-3)
+    assert figures["active_20ms_uw"] == pytest.approx(1.44, rel=1e-3)
+    assert figures["active_uw"] == pytest.approx(1.44, rel=1e-3)
+    assert figures["active_change_pct"] == pytest.approx(6.25, rel=1e-3)
+
+
+def test_supply_takes_the_higher_window_in_both_orders(tmp_path):
+    supply_record(tmp_path / "supply_tran.txt", 1.4)
+    figures = post.supply(tmp_path)
+    assert figures["active_uw"] == pytest.approx(1.35, rel=1e-3)
+
+
+def test_supply_short_record_fails(tmp_path):
+    time = np.linspace(0, 5e-3, 501)
+    write_columns(tmp_path / "supply_tran.txt", time, np.full_like(time, 1e-6), np.full_like(time, 0.9))
+    with pytest.raises(measure.MeasureError):
+        post.supply(tmp_path)
+
+
+def test_loops_are_read_one_by_one(tmp_path):
+    freq = np.logspace(0, 6, 601)
+    loop = 1000.0 / ((1 + 1j * freq / 10.0) * (1 + 1j * freq / 1e4))
+    for name in post.LOOPS[:-1]:
+        np.savetxt(tmp_path / f"loop_{name}.txt", np.column_stack([freq, loop.real, loop.imag]))
+    np.savetxt(tmp_path / f"loop_{post.LOOPS[-1]}.txt", np.column_stack([freq, 0.1 + 0 * freq, 0 * freq]))
+    figures, errors = post.loop(tmp_path)
+    assert all(f"{name}_pm_deg" in figures for name in post.LOOPS[:-1])
+    assert f"{post.LOOPS[-1]}_pm_deg" not in figures
+    assert len(errors) == 1 and "never crosses" in errors[0]
