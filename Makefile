@@ -7,7 +7,9 @@ CONFIG  ?= signoff/haapole.toml
 BENCH   ?= func
 CORNER  ?= tt
 
-.PHONY: check test signoff sim pending crossings
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: check test layout signoff sim pending crossings
 
 # The README's test command
 check: test signoff pending
@@ -15,8 +17,13 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core, from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/haapole_core.tcl < /dev/null
+	test -s build/layout/haapole_core.gds
+
 # Every configuration runs, and the target fails if any of them failed.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config || status=1; \

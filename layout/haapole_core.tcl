@@ -6,6 +6,10 @@
 
 set root [pwd]
 set magdir [file join $root build layout mag]
+set gds_path [file join $root build layout haapole_core.gds]
+
+# The old GDS goes first, so that a run that stops early leaves none behind
+file delete -force $magdir $gds_path
 file mkdir $magdir
 cd $magdir
 
@@ -46,11 +50,13 @@ proc spice_read {path {lib {}}} {
     return $lib
 }
 
+# Parameters are made doubles, because Tcl divides two integers to an
+# integer (268/kin gave 26 for 26.8).
 proc param_eval {__params __value} {
-    dict for {__key __number} $__params {set $__key $__number}
+    dict for {__key __number} $__params {set $__key [expr {double($__number)}]}
     set value [string trim $__value "{}"]
     regsub -all {\m([A-Za-z_]\w*)\M(?!\s*\()} $value {$\1} value
-    if {[catch {expr $value} r]} {error "cannot evaluate $__value"}
+    if {[catch {expr double($value)} r]} {error "cannot evaluate $__value"}
     return $r
 }
 
@@ -260,7 +266,8 @@ proc res_unit {l nx nets} {
     set ox [expr {[dict get $cur x] + 2.0 - $bx1}]
     set oy [expr {1.5 - $by1}]
     place $def $ox $oy
-    set ends [lsort -real -index 1 [lsort -real -index 0 [dict get $def rects xpolycontact]]]
+    set rects [dict get $def rects]
+    set ends [lsort -real -index 1 [lsort -real -index 0 [dict get $rects xpolycontact]]]
 
     # A single segment has one end on top, so each end steps aside on
     # metal1 to keep the two drops apart.
@@ -273,8 +280,10 @@ proc res_unit {l nx nets} {
         set xv [expr {$x + $side * $step}]
         set side 1
         rect locali [expr {$a + $ox}] [expr {$b + $oy}] [expr {$cc + $ox}] [expr {$dd + $oy}]
-        box [g [expr {$x - 0.085}]]um [g [expr {$y - 0.5}]]um [g [expr {$x + 0.085}]]um [g [expr {$y + 0.5}]]um
-        sky130::mcon_draw
+        if {![dict exists $rects viali]} {
+            box [g [expr {$x - 0.085}]]um [g [expr {$y - 0.5}]]um [g [expr {$x + 0.085}]]um [g [expr {$y + 0.5}]]um
+            sky130::mcon_draw
+        }
         rect metal1 [expr {min($x, $xv) - 0.115}] [expr {$y - 0.13}] [expr {max($x, $xv) + 0.115}] [expr {$y + 0.13}]
         via 1 $xv $y
         via 2 $xv $y
@@ -692,6 +701,5 @@ lassign [dict get $built haapole_core bounds] x1 y1 x2 y2
 puts "haapole_core bounds: [format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um"
 
 cellname delete scratch
-file mkdir [file join $root build layout]
-gds write [file join $root build layout haapole_core.gds]
+gds write $gds_path
 quit -noprompt

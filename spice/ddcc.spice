@@ -2,11 +2,12 @@
 * ddcc.spice  multiple-input bulk-driven DDCC front end
 * ------------------------------------------------------------------------
 .subckt ddcc yp1 yp2 yn1 yn2 w bias en vdd vcm vss
-+ params: cb=15 kin=10 k2=6.5 kc=5 cc=1 rz=1.5 lnm=5 lp=8 wpair=400 lpair=1.25
++ params: cb=15 kin=10 k2=6.5 kc=5 cc=1 rz=1.5 lnm=5 lp=8 wpair=400 lpair=1.25 ppf=0.75
 * cb and cc are in pF and rz in MOhm. kin and k2 are the currents of one
 * input branch and of xm10 over the bias port current, kc the ratio of
-* xm10 to the xm11 copy. lnm is the length of the loads and of xm10, xm11,
-* lp that of the PMOS mirror, wpair and lpair the input device size.
+* xm10 to the xm11 copy, ppf the positive-feedback ratio m. lnm is the length
+* of the loads and of xm10, xm11, lp that of the PMOS mirror, wpair and
+* lpair the input device size.
 
 * ------------------------------------------------------------------------
 * enable buffer
@@ -34,7 +35,11 @@ xrsw  rep  eni  gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29  as=0.29  pd
 * ------------------------------------------------------------------------
 * input stage
 * ------------------------------------------------------------------------
-* 500 um2 for flicker noise; W/L = 320 keeps the gate 50 mV above vss at slow_cold.
+* 500 um2 for flicker noise. Size W/L for about 0.6 nA a square in one
+* input device: the gate then sits near 0.1 V at slow_cold, where the
+* replica sink still saturates. A wider pair leaves the diode replica with
+* too little Vsd at fast_hot and the input stage runs up to 1.6 times its
+* share there, a narrower one starves the sink at slow_cold.
 * Junctions are those of 20 fingers of 20 um with sources outside. The drain
 * junction leaks out of the well and sets its DC level below vcm, so its
 * perimeter is kept to the gate edges.
@@ -50,11 +55,13 @@ xm5   d1   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*lnm} l={lnm}
 + ad={5.57*lnm} as={5.57*lnm} pd={2*(19.2*lnm+0.29)} ps={2*(19.2*lnm+0.29)}
 xm6   d2   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*lnm} l={lnm}
 + ad={5.57*lnm} as={5.57*lnm} pd={2*(19.2*lnm+0.29)} ps={2*(19.2*lnm+0.29)}
-* positive feedback, m = 0.75
-xm7   d1   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={14.4*lnm} l={lnm}
-+ ad={4.18*lnm} as={4.18*lnm} pd={2*(14.4*lnm+0.29)} ps={2*(14.4*lnm+0.29)}
-xm8   d2   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={14.4*lnm} l={lnm}
-+ ad={4.18*lnm} as={4.18*lnm} pd={2*(14.4*lnm+0.29)} ps={2*(14.4*lnm+0.29)}
+* positive feedback
+* ppf sets the first-stage gain 1/(1 - ppf). Above about 0.9 a few percent of
+* load mismatch would take the pair close to latching.
+xm7   d1   d2   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*ppf*lnm} l={lnm}
++ ad={5.57*ppf*lnm} as={5.57*ppf*lnm} pd={2*(19.2*ppf*lnm+0.29)} ps={2*(19.2*ppf*lnm+0.29)}
+xm8   d2   d1   vss vss sky130_fd_pr__nfet_01v8_lvt w={19.2*ppf*lnm} l={lnm}
++ ad={5.57*ppf*lnm} as={5.57*ppf*lnm} pd={2*(19.2*ppf*lnm+0.29)} ps={2*(19.2*ppf*lnm+0.29)}
 
 * ------------------------------------------------------------------------
 * second stage
@@ -111,11 +118,7 @@ xrn1  yn1  wn  wn pseudores
 xrn2  yn2  wn  wn pseudores
 xrn3  loop_in wn wn pseudores
 * loop-gain probe, 0 V
-vloop w loop_in dc 0 ac 0
-
-* well to substrate, about 1000 um2 around the device and its pseudo-resistors
-xdp   vss  wp  sky130_fd_pr__model__parasitic__diode_pw2dn area={2*wpair*lpair} perim={130*sqrt(wpair*lpair/500)}
-xdn   vss  wn  sky130_fd_pr__model__parasitic__diode_pw2dn area={2*wpair*lpair} perim={130*sqrt(wpair*lpair/500)}
+vloop w loop_in dc 0
 
 * ------------------------------------------------------------------------
 * power-down
@@ -141,12 +144,5 @@ xswp  w    eni vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.1
 * zero-biased and draw no current from the well.
 xspp  wp   eni vcm  wp  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xspn  wn   eni vcm  wn  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------
-* wire estimates
-* ------------------------------------------------------------------------
-cwp   wp   vss 5f
-cwn   wn   vss 5f
-cw    w    vss 5f
 
 .ends ddcc

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------
 * DDTA1
 * ------------------------------------------------------------------------
-* Input stage 2 x 200 nA and 15 pF CB for the noise budget, 130 nA second
+* Input stage 2 x 166 nA and 15 pF CB for the noise budget, 114 nA second
 * stage. The mirror is shortened to lp = 5 for phase margin; the loads keep
 * l = 5 for flicker noise.
 * xneg is a small copy of TA1 in positive feedback on x. Its conductance,
@@ -22,7 +22,7 @@
 * and the in-band noise of TA1 is the same.
 
 .subckt ddta1 yp1 yp2 yn1 yn2 w o ibias iset en vdd vcm vss
-xddcc yp1 yp2 yn1 yn2 w ibias en vdd vcm vss ddcc cb=15 kin=10 k2=6.5 cc=0.6 rz=1.5 lp=5
+xddcc yp1 yp2 yn1 yn2 w ibias en vdd vcm vss ddcc cb=15 kin=8.3 k2=5.7 kc=6 cc=0.6 rz=1.5 lp=5
 xta   w vcm o iset en vdd vcm vss ta rlin=8200 wsink=8 k=1.25 winj=0.42 lm=2 wm=80 wq=40
 xneg  o vcm o iset en vdd vcm vss ta rlin=100000 wr=8 wset=0.42 wsink=0.42 wm=2 wq=2 lm=2 rn=1 rp=1 k=0.5 winj=0.42
 .ends ddta1
@@ -31,13 +31,14 @@ xneg  o vcm o iset en vdd vcm vss ta rlin=100000 wr=8 wset=0.42 wsink=0.42 wm=2 
 * DDTA2
 * ------------------------------------------------------------------------
 * Its w output is vo1, which carries DDCC1's yn2 CB, TA2's well and the
-* next stage, so the second stage runs at 290 nA and the input stage gives
-* up current to it (2 x 80 nA). The loop around C1 shapes this follower's
+* next stage, so the second stage runs at 270 nA and the input stage gives
+* up current to it (2 x 80 nA). The stronger positive feedback (0.85)
+* raises the first-stage gain, which the light drain nodes allow. The loop around C1 shapes this follower's
 * noise by (f/500 Hz)^2 in the low-pass band, so its loads and mirror are
 * short and the drain nodes stay light.
 
 .subckt ddta2 yp1 yp2 yn1 yn2 w o ibias iset en vdd vcm vss
-xddcc yp1 yp2 yn1 yn2 w ibias en vdd vcm vss ddcc cb=4 kin=4 k2=14.5 cc=0.25 rz=0.5 lnm=2 lp=2
+xddcc yp1 yp2 yn1 yn2 w ibias en vdd vcm vss ddcc cb=4 kin=4 k2=13.5 kc=8 ppf=0.85 cc=0.25 rz=0.5 lnm=1.5 lp=2 wpair=224 lpair=2.24
 xta   w vcm o iset en vdd vcm vss ta2
 .ends ddta2
 

@@ -10,9 +10,4 @@
 xddta1 in1 vcm in2 vo1 w1  x   ib1 iset1 en vdd vcm vss ddta1
 xddta2 x   in3 in4 vcm vo1 vo2 ib2 iset2 en vdd vcm vss ddta2
 
-* wire estimates
-cw_x   x   vss 20f
-cw_vo1 vo1 vss 20f
-cw_vo2 vo2 vss 10f
-cw_w1  w1  vss 5f
 .ends haapole_core

@@ -75,11 +75,22 @@ cmid  mid vss 10f
 
 * pin buffers
 xbuf_en en en_b vdd vss insel_inv
-xbuf_en2 en_b en_i vdd vss insel_inv
 xbuf_1 sel1 sel1_b vdd vss insel_inv
 xbuf_2 sel2 sel2_b vdd vss insel_inv
 xbuf_3 sel3 sel3_b vdd vss insel_inv
 xbuf_4 sel4 sel4_b vdd vss insel_inv
+
+* delayed release
+* The inputs reach the wells only some microseconds after en rises, once
+* the DDCC well precharge has let go. An input that moved while a well was
+* still held would leave its step as charge on that CB, an offset that the
+* pseudo-resistors take seconds to remove. Power-down is not delayed.
+* lvt, because a regular PMOS this long barely conducts at slow_cold
+xdl_p  ramp     en_b vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdl_n  ramp     en_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdl_c  ramp     vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdl_i1 ramp ramp_b vdd vss insel_inv
+xdl_i2 ramp_b en_i vdd vss insel_inv
 
 * sel and en
 * s_b = not (sel and en), so every input falls back to vcm in power-down

@@ -10,7 +10,7 @@
 
 .subckt ta inp inn out iset en vdd vcm vss
 + rlin=2000 wr=160 wset=8 wsink=10.8 wm=320 wq=160 lm=8 rn=3000 rp=5000 k=1.32
-+ warea=2400 wperim=200 winj=52
++ winj=52
 
 * enable buffer
 xenn   disable en      vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -109,12 +109,4 @@ xanoff an      disable vss     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 xclmpn out     disable vcm     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42   ps=1.42
 xclmpp out     enable  vcm     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-* well junctions
-xwellp vss     inp     sky130_fd_pr__model__parasitic__diode_pw2dn area={warea} perim={wperim}
-xwelln vss     inn     sky130_fd_pr__model__parasitic__diode_pw2dn area={warea} perim={wperim}
-
-* wire estimate
-cwirep inp     vss     5f
-cwiren inn     vss     5f
-cwireo out     vss     5f
 .ends ta

@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------
 xen_p en_b en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen_n en_b en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* l = 1 on this p side, because at l = 0.15 it leaks 3 nA at fast_hot
-* while en is low.
+* l = 1 on the p side, because at l = 0.15 it leaks 3 nA at fast_hot while
+* en is low.
 xon_p en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xon_n en_i en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -92,13 +92,15 @@ xra4 ra4 en_b ra3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 xra5 nba en_b ra4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xnb  nb  nb  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnba nba nba vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The boost mirror uses l = 1 to keep nba under 0.1 pF. At l = 4 the
+* 1.6 nA boost took about 200 us to charge its gates and release stalled.
+xnba nba nba vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------
 xtail    ts   nb    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xtail_on ts   nba   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xtail_on ts   nba   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xin_a    da   sense ts  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xin_b    gate vref  ts  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xld_a    da   da    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58  ps=2.58
@@ -109,13 +111,22 @@ xld_b    gate da    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 
 * bias, so the pass gate follows the rail at high frequency while the
 * amplifier output swings from 0.2 V to near vdd. The copy on the diode
 * side keeps the two mirror branches equal.
+* The active tail (1:4 of the buffer bias) keeps the amplifier zero below
+* the crossing. A larger tail or a smaller buffer bias cost 10 to 20
+* degrees at fs and fast_hot.
 xcas_a   da   vcg cxd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xcas_b   gate vcg cx  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xcb_a    cxd  nb  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xcb_a_on cxd  nba vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb_a_on cxd  nba vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xcb_b    cx   nb  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xcb_b_on cx   nba vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcc      sense cx sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcb_b_on cx   nba vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The active loop at fs and fast_hot wants 0.4 pF, the power-down sink
+* path about 0.8 pF, so a second 0.45 pF is switched in while en is low.
+xcc      sense cx  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccp     sense cxp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xccp_sw  cxp   en_b cx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy, so both buffer sources settle alike when the boost switches
+xccd     cxd   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * loop-gain probe, 0 V
 vloop vcm sense dc 0 ac 0
@@ -126,16 +137,22 @@ vloop vcm sense dc 0 ac 0
 * l = 2 limits the current of the pass at fast_hot with its gate near the
 * top of the amplifier swing, and w = 24 still gives 1 uA at slow_cold with
 * the gate at 0.22 V.
-* In power-down its gate is parked at vdd and its source opened by two
-* regular devices in series, which hold its fast_hot leakage near 0.8 nA.
-* The parked gate also takes 0.4 pF off the amplifier output.
-* The p side of the gate switch is a regular device, because an lvt one
-* leaks into the amplifier output at fast_hot and pins it.
+* In power-down its source is opened by two regular devices in series,
+* which hold its fast_hot leakage near 0.8 nA, and its gate is parked on
+* rdy, off the amplifier output, to keep 0.4 pF out of the power-down loop.
+* rdy sits near the gate level of light active load, so release neither
+* kicks the amplifier output up nor has to pull the pass gate down from
+* vdd. A park at vdd drooped vcm by 150 mV at tt on release.
+* The p sides of the gate switches are regular devices, because an lvt
+* one leaks into the amplifier output at fast_hot and pins it.
 xsw_1 ps1       en_b      vdd       vdd sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsw_2 ps        en_b      ps1       vdd sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58
 xtg_n gate      en_i      gate_main vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xtg_p gate      en_b      gate_main vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xpark gate_main en_i      vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpk_n gate_main en_b      rdy       vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpk_p gate_main en_i      rdy       vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrdy  rdy       rdy       vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrdy_b rdy      nb        vss       vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpass vcm       gate_main ps        vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=2    ad=6.96   as=6.96   pd=48.58 ps=48.58
 
 * keeper, the only source in power-down
@@ -148,15 +165,22 @@ xkeep vcm gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.121
 * Sink
 * ------------------------------------------------------------------------
 * The replica of the keeper is compared with xq. Once the pass and keeper
-* fall below that threshold (about twice the xq current), m drops and
-* the follower sinks from the rail, so source and sink never conduct
+* fall below that threshold (about four times the xq current), m drops
+* and the follower sinks from the rail, so source and sink never conduct
 * together beyond the threshold current.
 * The follower is wide so that it sinks 10 nA at slow_cold with m near vss.
-* xcm (8 pF) makes m the dominant pole of the sink path.
-xrep  m   gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xq    m   nb   vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=4   ad=0.29   as=0.29   pd=2.58  ps=2.58
+* m is the dominant pole of the sink path. The replica stack and the
+* 20 pF of xcm set its crossing below the rail pole of the follower,
+* which gave 3 degrees at tt with 8 pF and an unscaled replica.
+* A weaker xq (l = 8 in two) let the keeper hold vcm 20 mV high at
+* ff_highrc_hot_lowv in power-down.
+xrep1 m   gate p1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep2 p1  gate p2  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep3 p2  gate p3  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep4 p3  gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq    m   nb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsink vss m    vcm vcm sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5 ad=9.28   as=9.28   pd=64.58 ps=64.58
-xcm   m   vss  sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+xcm   m   vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * wire estimates
 cwire      vcm  vss 50f
