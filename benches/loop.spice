@@ -4,42 +4,37 @@ loop  loop gains of both DDCCs and the vcm regulator in place
 .include benches/fixture.spice
 ven en_drv 0 {en_level*vdig}
 ren en_drv en 1k
-vsig pre vcm dc 0 ac 0
+vsig pre vcm dc 0 ac 1
 
-* Current injection beside each 0 V probe source, for Middlebrook's
-* double injection: the voltage run alone misreads a loop whose break
-* point has no low-impedance side.
-iinj_ddcc1 0 xdut.xcore.xddta1.xddcc.loop_in dc 0 ac 0
-iinj_ddcc2 0 xdut.xcore.xddta2.xddcc.loop_in dc 0 ac 0
+* Current injection beside the regulator's 0 V probe source, for
+* Middlebrook's double injection.
 iinj_vcm   0 xdut.xvcm.sense dc 0 ac 0
 
 .control
 set num_threads=1
+
+* DDCC loops from their closed-loop gains
+* Each DDCC is a unity-gain sum, w = H (sum of its inputs), with
+* H = T/(1 + T). The core's netlist has no break point, so that it can be
+* matched by a layout, and T is found from H. DDCC1 is read in LP+ from
+* in1 - vo1 to w1, DDCC2 in HP+ from in3 to vo1 - x.
 op
-* ddcc1
-alter @v.xdut.xcore.xddta1.xddcc.vloop[acmag] = 1
-ac dec 20 10 10meg
-let tv_ddcc1 = -v(xdut.xcore.w1)/v(xdut.xcore.xddta1.xddcc.loop_in)
-set vplot = $curplot
-alter @v.xdut.xcore.xddta1.xddcc.vloop[acmag] = 0
-alter iinj_ddcc1 acmag = 1
-ac dec 20 10 10meg
-let ti = -i(v.xdut.xcore.xddta1.xddcc.vloop)/(i(v.xdut.xcore.xddta1.xddcc.vloop) + 1)
-let t = ({$vplot}.tv_ddcc1*ti - 1)/({$vplot}.tv_ddcc1 + ti + 2)
-wrdata loop_ddcc1.txt t
-alter iinj_ddcc1 acmag = 0
-* ddcc2
-alter @v.xdut.xcore.xddta2.xddcc.vloop[acmag] = 1
-ac dec 20 10 10meg
-let tv_ddcc2 = -v(vo1)/v(xdut.xcore.xddta2.xddcc.loop_in)
-set vplot = $curplot
-alter @v.xdut.xcore.xddta2.xddcc.vloop[acmag] = 0
-alter iinj_ddcc2 acmag = 1
-ac dec 20 10 10meg
-let ti = -i(v.xdut.xcore.xddta2.xddcc.vloop)/(i(v.xdut.xcore.xddta2.xddcc.vloop) + 1)
-let t = ({$vplot}.tv_ddcc2*ti - 1)/({$vplot}.tv_ddcc2 + ti + 2)
-wrdata loop_ddcc2.txt t
-alter iinj_ddcc2 acmag = 0
+ac dec 20 100 10meg
+let h = (v(xdut.xcore.w1) - v(vcm))/(v(xdut.in1) - v(vo1))
+wrdata loop_ddcc1.txt h
+alterparam s1=0
+alterparam s3=1
+reset
+op
+ac dec 20 100 10meg
+let h = (v(vo1) - v(xdut.x))/(v(xdut.in3) - v(vcm))
+wrdata loop_ddcc2.txt h
+alterparam s1=1
+alterparam s3=0
+reset
+alter vsig acmag=0
+op
+
 * vcm_active
 alter @v.xdut.xvcm.vloop[acmag] = 1
 ac dec 20 1 10meg
@@ -56,6 +51,7 @@ alter iinj_vcm acmag = 0
 * clamps
 alterparam en_level=0
 reset
+alter vsig acmag=0
 op
 * vcm_powerdown
 alter @v.xdut.xvcm.vloop[acmag] = 1

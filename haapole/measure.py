@@ -94,7 +94,7 @@ def phase_crossing(freq, gain, degrees):
     return _crossing(freq, phase, degrees, rising=False)
 
 
-def loop_margin(freq, loop_gain):
+def loop_margin(freq, loop_gain, known_negative=False):
     """Unity-gain frequency and phase margin of a loop gain T (negative feedback has T near 0 degrees).
 
     A loop broken beside an outer loop can cross unity more than once: the
@@ -102,7 +102,7 @@ def loop_margin(freq, loop_gain):
     of all crossings."""
     magnitude = np.log(np.abs(loop_gain))
     phase = np.degrees(np.angle(loop_gain))
-    if magnitude[0] > 0 and abs(phase[0]) > 90:
+    if not known_negative and magnitude[0] > 0 and abs(phase[0]) > 90:
         raise MeasureError("the loop is positive feedback at the lowest frequency")
     crossings, margins = [], []
     for index in range(1, len(freq)):
@@ -116,6 +116,25 @@ def loop_margin(freq, loop_gain):
     if not crossings:
         raise MeasureError("the loop gain never crosses unity")
     return crossings[-1], min(margins)
+
+
+FOLLOWER_TOLERANCE = 0.05
+
+
+def loop_from_closed(closed):
+    """Loop gain T of a unity-gain feedback circuit from its closed-loop gain H = g T/(1 + T).
+
+    g, the ratio of the input's weight to the feedback's, is taken as |H| at
+    the lowest frequency, where T is large. H must start near +1 there,
+    which is what shows the loop to be negative feedback."""
+    closed = np.asarray(closed)
+    start = closed[0]
+    if abs(abs(start) - 1) > FOLLOWER_TOLERANCE or abs(math.degrees(math.atan2(start.imag, start.real))) > 10:
+        raise MeasureError(f"closed-loop gain {abs(start):.3f} at {math.degrees(math.atan2(start.imag, start.real)):.1f} degrees is no follower's")
+    normal = closed / abs(start)
+    if np.any(normal == 1):
+        raise MeasureError("a closed-loop gain of exactly 1 leaves the loop gain undefined")
+    return normal / (1 - normal)
 
 
 # ------------------------------------------------------------------------

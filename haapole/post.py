@@ -200,6 +200,8 @@ def thd(folder):
 # ------------------------------------------------------------------------
 
 LOOPS = ("ddcc1", "ddcc2", "vcm_active", "vcm_powerdown")
+# Loops read as a closed-loop gain H = T/(1 + T) rather than as T itself
+CLOSED = ("ddcc1", "ddcc2")
 
 
 def loop(folder):
@@ -208,7 +210,10 @@ def loop(folder):
     for name in LOOPS:
         try:
             freq, (gain,) = measure.read_complex(_path(folder, f"loop_{name}.txt"), 1)
-            unity, margin = measure.loop_margin(freq, gain)
+            if name in CLOSED:
+                unity, margin = measure.loop_margin(freq, measure.loop_from_closed(gain), known_negative=True)
+            else:
+                unity, margin = measure.loop_margin(freq, gain)
         except (OSError, measure.MeasureError) as error:
             errors.append(f"{name}: {error}")
             continue

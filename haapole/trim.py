@@ -74,17 +74,29 @@ def deck(header, netlist, root):
     from haapole.spice import inline, subcircuits
 
     signed = subcircuits(netlist)
+    macro = inline(os.path.join(root, "spice", "haapole.spice"), signed)
+    if "haapole_core" in signed:
+        macro = [line for line in macro if not reaches_core_schematic(line)]
     return [
         "haapole trim",
         f".include {header}",
         f".include {netlist}",
-        *inline(os.path.join(root, "spice", "haapole.spice"), signed),
+        *macro,
         ".param s1=0 s2=1 s3=1 s4=0 c0=1 c1=1 c2=0 c3=1 c4=0 supply_start=1",
         *inline(os.path.join(root, "benches", "fixture.spice"), signed),
         "ven en_drv 0 {vdig}",
         "ren en_drv en 1k",
         "vsig pre vcm dc 0 ac 1",
     ]
+
+
+def reaches_core_schematic(line):
+    """True for an element on a net inside the core's schematic hierarchy (xcore.NAME).
+
+    These are the schematic's estimates of wire loads and well junctions; an
+    extracted core brings its own wiring and has no such nets."""
+    words = line.split()
+    return bool(words) and words[0][0] in "cxr" and any(word.lower().startswith("xcore.") for word in words[1:])
 
 
 class Die:

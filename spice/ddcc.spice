@@ -113,12 +113,10 @@ xrp3  vcm  wp  wp pseudores
 
 xcn1  wn   yn1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
 xcn2  wn   yn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcn3  wn   loop_in sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcn3  wn   w   sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
 xrn1  yn1  wn  wn pseudores
 xrn2  yn2  wn  wn pseudores
-xrn3  loop_in wn wn pseudores
-* loop-gain probe, 0 V
-vloop w loop_in dc 0
+xrn3  w    wn  wn pseudores
 
 * ------------------------------------------------------------------------
 * power-down

@@ -125,8 +125,13 @@ xcb_b_on cx   nba vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xcc      sense cx  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xccp     sense cxp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xccp_sw  cxp   en_b cx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* dummy, so both buffer sources settle alike when the boost switches
-xccd     cxd   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Dummy of xcc and xccp on the diode side. Both buffer sources must see
+* the same capacitance in both states. At release a 0.8 pF dummy against
+* the 0.4 pF left on cx let the boost pull the pass gate down first, and
+* vcm overshot by 65 to 100 mV in place.
+xccd     cxd   vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccdp    cxd   cxdp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xccdp_sw cxdp  en_b cxd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop-gain probe, 0 V
 vloop vcm sense dc 0 ac 0
@@ -181,6 +186,17 @@ xrep4 p3  gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.121
 xq    m   nb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsink vss m    vcm vcm sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5 ad=9.28   as=9.28   pd=64.58 ps=64.58
 xcm   m   vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* ------------------------------------------------------------------------
+* Rail capacitance
+* ------------------------------------------------------------------------
+* 60 pF on the rail. In place the rail carries only about 24 pF while
+* active (C1 hangs on x), so the active crossing sat near 200 kHz with
+* 40 degrees, and the release kick of the other blocks dipped vcm by
+* 52 mV. With it the kick is 10 mV and the crossing near 60 kHz.
+xcdec1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * wire estimates
 cwire      vcm  vss 50f

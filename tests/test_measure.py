@@ -332,9 +332,44 @@ def test_loops_are_read_one_by_one(tmp_path):
     freq = np.logspace(0, 6, 601)
     loop = 1000.0 / ((1 + 1j * freq / 10.0) * (1 + 1j * freq / 1e4))
     for name in post.LOOPS[:-1]:
-        np.savetxt(tmp_path / f"loop_{name}.txt", np.column_stack([freq, loop.real, loop.imag]))
+        written = loop / (1 + loop) if name in post.CLOSED else loop
+        np.savetxt(tmp_path / f"loop_{name}.txt", np.column_stack([freq, written.real, written.imag]))
     np.savetxt(tmp_path / f"loop_{post.LOOPS[-1]}.txt", np.column_stack([freq, 0.1 + 0 * freq, 0 * freq]))
     figures, errors = post.loop(tmp_path)
     assert all(f"{name}_pm_deg" in figures for name in post.LOOPS[:-1])
+    assert figures["ddcc1_pm_deg"] == pytest.approx(figures["vcm_active_pm_deg"], abs=1.0)
     assert f"{post.LOOPS[-1]}_pm_deg" not in figures
     assert len(errors) == 1 and "never crosses" in errors[0]
+
+
+def test_loop_from_closed_loop_gain():
+    dc, first, second = 1000.0, 10.0, 1e4
+    freq = np.logspace(0, 6, 601)
+    loop = dc / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    closed = loop / (1 + loop)
+    recovered = measure.loop_from_closed(closed / abs(closed[0]))
+    assert measure.loop_margin(freq, recovered, known_negative=True) == pytest.approx(measure.loop_margin(freq, loop), rel=0.01)
+
+
+def test_loop_from_closed_tells_a_lagging_follower_from_a_fast_one():
+    freq = np.logspace(0, 6, 601)
+    slow = 1000.0 / ((1 + 1j * freq / 10.0) * (1 + 1j * freq / 1e3))
+    fast = 1000.0 / ((1 + 1j * freq / 10.0) * (1 + 1j * freq / 1e5))
+    margins = [measure.loop_margin(freq, measure.loop_from_closed(loop / (1 + loop)), known_negative=True)[1] for loop in (slow, fast)]
+    assert margins[0] < 30 < 60 < margins[1]
+
+
+def test_loop_from_closed_takes_out_the_input_weight():
+    freq = np.logspace(2, 6, 401)
+    loop = 1000.0 / ((1 + 1j * freq / 10.0) * (1 + 1j * freq / 1e4))
+    for weight in (0.98, 1.02):
+        recovered = measure.loop_from_closed(weight * loop / (1 + loop))
+        assert measure.loop_margin(freq, recovered, known_negative=True)[1] == pytest.approx(measure.loop_margin(freq, loop)[1], abs=1.0)
+
+
+def test_loop_from_closed_refuses_what_is_no_follower():
+    for start in (0.5, -1.0, 1j):
+        with pytest.raises(measure.MeasureError):
+            measure.loop_from_closed(np.array([start, 0.5]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_from_closed(np.array([1.0, 0.5]))

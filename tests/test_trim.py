@@ -79,3 +79,12 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert trim.main() != 0
+
+
+def test_only_elements_inside_the_core_schematic_are_dropped():
+    assert trim.reaches_core_schematic("cw_w1 xcore.w1 vss 10f")
+    assert trim.reaches_core_schematic("xj vss xcore.xddta1.xddcc.wp sky130_fd_pr__model__parasitic__diode_pw2dn area=1000")
+    assert not trim.reaches_core_schematic("cw_x x vss 20f")
+    assert not trim.reaches_core_schematic("xcore in1 in2 in3 in4 x vo1 vo2 ib1 ib2 iset1 iset2 en vdd vcm vss haapole_core")
+    assert not trim.reaches_core_schematic("* xcore.w1 is DDCC1's output")
+    assert not trim.reaches_core_schematic("")
