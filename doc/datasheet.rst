@@ -71,9 +71,10 @@ bracketed by codes 0 and 31 is reported out of range. Iset1 is Iu (39 + code)
 with Iu = Iref/20, so the DAC reaches -22 % to +40 % of the current at code
 11, and the pole follows it roughly as Iset1^0.95.
 
-A res_high_po lead resistor in series with C1 cancels the delay of the two
-DDCC followers in the pole loop, so that the low-pass -3 dB pole equals the
-all-pass quadrature frequency that the trim reads.
+The delays of the two DDCC followers put the low-pass -3 dB pole above the
+all-pass quadrature frequency that the trim reads. A small copy of TA1 in
+positive feedback on x takes out about 1 % of it; the rest, 9 to 13 %, is
+open (section 7).
 
 5. Power-down
 =============
@@ -81,8 +82,10 @@ all-pass quadrature frequency that the trim reads.
 With en low every bias current is gated and vdd, vcm and every well stay up.
 insel puts every filter input on vcm, switches hold x, vo1 and w1 at vcm, the
 input pair gates are driven to vdd and the wells are precharged to vcm.
-vcm_gen stays on. On release the filter restarts from the same state, so the
-first release after power-on settles like every other one.
+vcm_gen stays on and sinks what the core leaks into the rail. On release the
+wells let go first, and insel connects the inputs 0.4 to 5 us later, so no
+input step is left on a well. The filter then restarts from the same state,
+and the first release after power-on settles like every other one.
 
 6. Results
 ==========

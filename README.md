@@ -26,12 +26,13 @@ bias.
                     |                           | iset1
                     v                           v
           +-----------------------------------------------------------+
-          | haapole_core                                              |
-          |  DDTA1: ddcc (in1, vcm | in2, vo1) -> w1 -> ta -> x ------+--[Rlead]--C1--vcm
-          |  DDTA2: ddcc (x, in3 | in4, vcm)  -> vo1 -> ta2 -> vo2 ---+--R1--vcm
+          | haapole_core (drawn)                                      |
+          |  DDTA1: ddcc (in1, vcm | in2, vo1) -> w1 -> ta -> x ------+--C1--vcm
+          |         ta copy in positive feedback on x (xneg)          |
+          |  DDTA2: ddcc (x, in3 | in4, vcm)  -> vo1 -> ta -> vo2 ----+--R1--vcm
           +-----------------------------------------------------------+
                                     vo1, vo2 out
-   [ vcm_gen ] -> vcm rail (0.55 vdd), on in power-down
+   [ vcm_gen ] -> vcm rail (11/20 vdd), on in power-down
 ```
 
 ## Results
@@ -88,28 +89,39 @@ The table above is written by `python3 -m haapole.report` from
 ## Sign-off
 
 `signoff` is a tool the project needs: it judges every figure of the benches
-against the locked limits of the specification. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, which CI prints.
+against the locked limits of the specification, and the drawn core's DRC and
+LVS. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, which CI prints.
+
+Two configurations are run. `signoff/haapole.toml` (kind models) holds the
+whole macro on its schematic transistors; `signoff/haapole_core.toml` (kind
+analog) holds the drawn core, its DRC, LVS and extraction, and the drift row
+simulated with the extracted core.
 
 The tools used are those of the machine image: signoff, ngspice 45 with
-libngspice, and the SKY130 kit under `$PDK_ROOT`. Python 3.11 with numpy and
-pytest runs the trim search, the measurements and their tests.
+libngspice, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`.
+Python 3.11 with numpy and pytest runs the trim search, the measurements
+and their tests.
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make signoff` | the whole sign-off, `signoff run signoff/haapole.toml` |
-| `python3 -m pip install -r requirements.txt && make test` | the tests of the trim search and the measurements |
-| `make check` | both, then the pending list (the test command of CI) |
+| `make check` | the tests, the layout, both sign-off runs and the pending list (the test command of CI) |
+| `make test` | the tests of the trim search, the deck assembly and the measurements |
+| `make layout` | the drawn core, `build/layout/haapole_core.gds` |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=func CORNER=tt` | one testbench at one corner, `signoff sim` |
+| `make crossings` | outside CI: every bench once at sf, fs, ss with low passives at 0 C and ff with high passives at 70 C and 0.85 V |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: pseudores, ddcc, ta, ta2, ddta, haapole_core, idac5, bias, vcm_gen, insel, haapole |
+| `spice/` | one block a file: pseudores, ddcc, ta, ddta, haapole_core, idac5, bias, vcm_gen, insel, haapole |
 | `benches/` | one ngspice testbench a set of figures (func, modes, wakeup, supply, thd, noise, loop) and the shared fixture |
-| `haapole/` | trim search (`trim.py`), libngspice session, measurements and result table |
-| `tests/` | pytest tests of the search and the measurements |
-| `signoff/` | the sign-off configuration, its copy of the locked limits and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `layout/` | the Magic script of the drawn core and the plot script of its GDS |
+| `haapole/` | trim search (`trim.py`), libngspice session and deck assembly, measurements and result table |
+| `tests/` | pytest tests; `tests/faults/` holds the planted faults |
+| `signoff/` | the two sign-off configurations, their copies of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs |
+| `doc/` | datasheet, design review, design notes and the results of the named run |
