@@ -90,32 +90,53 @@ and the first release after power-on settles like every other one.
 6. Results
 ==========
 
-The results of the first sign-off run are kept in the project's results
-table (doc/results/table.md, written by ``python3 -m haapole.report``) and
-repeated in the README. All of them are schematic figures.
+The results below come from the sign-off run of commit 8ed28e0
+(2026-12-25). Every figure is from the schematic netlists except the drift
+row of the drawn core, which ran on its extraction. The following table
+gives the main figures at tt and the range over the three corners where
+the row has them.
 
-The following table gives the main figures at tt (schematic, the sign-off
-run of commit 77a5411). Over all three corners the thirty trimmed
-samples lie between 493.1 and 512.1 Hz.
+==================================== ===================== =================
+Figure                               tt (range)            Limit
+==================================== ===================== =================
+LP pole at code 11                   499.2 Hz              450 to 550 Hz
+Pole after trim, 50 samples          548 to 563 (537-572)  485 to 515 Hz
+Drift of the trimmed pole            24.1 % (24-67 %)      at most 15 %
+LP slope, 2 to 20 kHz                -17.97 dB/dec         -18 to -22 dB/dec
+Vo2 gain against gm2 R1              0.23 %                at most 10 %
+LP THD at vo2, 100 mVpp, 50 Hz       -43.5 (-54.3, -43.5)  at most -40 dBc
+Input noise, 0.5 to 500 Hz           59.7 (57.3 to 63.7)   at most 50 uVrms
+Active power                         1.461 uW              at most 1.5 uW
+Power-down current, fast_hot         16.6 nA               at most 20 nA
+Phase margin, DDCC1 and DDCC2        70.6, 69.9 (65.7-74)  at least 45 deg
+Responses of the right type and sign 6 (6 at each)         6
+==================================== ===================== =================
 
-==================================== ================= =================
-Figure                               tt                Limit
-==================================== ================= =================
-LP pole at code 11                   492.9 Hz          450 to 550 Hz
-Pole after trim, 10 samples          499.5 to 506.6 Hz 485 to 515 Hz
-LP slope, 2 to 20 kHz                -13.3 dB/dec      -18 to -22 dB/dec
-Vo2 gain against gm2 R1              0.26 %            at most 10 %
-LP THD, vo1 and vo2, 100 mVpp, 50 Hz -81.6, -56.3 dBc  at most -40 dBc
-Input noise from vo2 and vo1         190.6, 57.9 uVrms at most 50 uVrms
-Wake-up to 1 %                       2.00 ms           at most 2.5 ms
-Active power                         1.61 uW           at most 1.5 uW
-Responses of the right type and sign 6                 6
-==================================== ================= =================
+The wake-up row gave no value: at tt three of its four starts settle in
+1.89 ms, and the start after a supply ramp ends 0.9 mV off the active
+level. The README holds the whole table by row and corner.
 
 
-7. Open items
+7. Layout
+=========
+
+The core (the two DDTAs with their pseudo-resistors and power-down
+switches) is drawn by layout/haapole_core.tcl from the kit's device
+generators. Its bounding box is 2072 by 627 um (1.29 mm2). Each bulk-driven
+device has its own n-well, which holds its pseudo-resistors and precharge
+switch. The DDCC input wells and the TA wells are placed ABBA, the CB
+capacitors are unit MIM cells alternating between the two wells of a DDCC,
+and the loads, the positive-feedback pair and the TA mirrors are
+interdigitated with a dummy at each end. The core passes the kit's KLayout
+DRC deck, Magic's full rules and LVS. C1, R1, the DAC, vcm_gen, the bias
+block and the input selector stay schematic.
+
+.. image:: layout.png
+   :width: 100%
+
+8. Open items
 =============
 
 Every row not yet met stands in the pending list of the sign-off
-configuration with its figure and cause. The error model, the control logic
-with its flow, the drawn core and the planted faults are not built yet.
+configurations with its figure and cause. The error model and the control
+logic with its flow are not built yet.

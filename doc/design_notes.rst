@@ -277,6 +277,17 @@ near 21 to 37 kHz, with phase margins of 67 to 86 degrees, far below the
 50 kHz and 100 kHz that the ratio of the low-pass pole to the all-pass
 quadrature needs (section 5.9).
 
+Attempts on the low-pass slope from 2 to 20 kHz at tt, func bench:
+
+1. C1's series resistor withdrawn and TA1's mirrors shortened: -13.3 to
+   -7.3 dB/decade, since the feedthrough into vo1 then dominated.
+2. DDCC2 faster (unity gain 18 to 29 kHz in place): -7.3 to
+   -11.4 dB/decade; its output impedance at 20 kHz fell only from 225 to
+   170 kOhm.
+3. 60 pF of decoupling on vcm (section 5.7), which stops the rail from
+   carrying the input into vo1: -10.8 to -17.97 dB/decade, 0.03 dB/decade
+   short of the row.
+
 5.7 vcm_gen
 -----------
 The first regulator could only source: in the present macro it let vcm sag
@@ -320,6 +331,24 @@ was still letting go, so part of each input's step stayed on its CB. The
 selector now connects the inputs only after a delay of 0.4 us (fast_hot)
 to 5 us (slow_cold) from en, set by an lvt PMOS charging 1 pF; the three
 starts then end within 0.01 mV of each other at tt.
+
+Attempts on the wake-up row (wakeup bench, four starts):
+
+1. Delayed input release in the selector (above): at tt the starts from
+   the power-down operating point and from inputs parked at vss and vdd
+   now settle in 1.89 ms.
+2. The regulator redesign with switched compensation and a matched buffer
+   dummy: vcm's excursion at release fell from +87/-52 mV to +17/-23 mV at
+   tt, but slow_cold and fast_hot still did not settle, and the design was
+   withdrawn for its mismatch failure (section 5.7).
+3. The first circuit's regulator without decoupling, with a 1 pF Miller
+   capacitor, and with the pass gate left on the amplifier output in
+   power-down: none settled at slow_cold or fast_hot, and the last broke
+   the active operating point at slow_cold. At slow_cold vcm sags to
+   0.32 V after release and recovers over milliseconds, because the pass
+   gate parked at vdd comes down through the 5 pF Miller capacitor on a
+   nanoampere tail. At fast_hot vo1 ends 3.2 mV off its active level; the
+   cause is not yet known.
 
 5.9 Ratio of the low-pass pole to the all-pass quadrature
 ---------------------------------------------------------

@@ -219,8 +219,11 @@ and none eased a limit. The following table gives them in order.
      - vcm_gen loses regulation in power-down at fast_hot (0.748 V) and at
        ss, 27 C and 0.85 V (21 mV low).
      - blocks powerdown_current, risks wakeup
-     - A regulator that sources and sinks, holding vcm within 10 mV in
-       both states.
+     - The pass device is larger and opened from vdd in power-down, and
+       the bleed sink is six times stronger, so vcm holds within 6 mV of
+       its active level in power-down at fast_hot and within 2 mV of its
+       target active at slow_cold. A full redesign that also sank actively
+       collapsed under mismatch and was withdrawn (design notes, 5.7).
      - loop bench (both margins); wakeup bench (vcm at release)
    * - 18
      - insel leaks 37 nA at fast_hot.

@@ -12,7 +12,7 @@ import sys
 import tomllib
 
 LIMITS = ("signoff/haapole.limits.toml", "signoff/haapole.toml")
-SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model"}
 
 
 def limits(paths=LIMITS):

@@ -37,54 +37,80 @@ bias.
 
 ## Results
 
-Figures of the clean-clone CI sign-off run of commit 77a5411 (2026-12-25, schematic netlists). Each line gives one row of the specification at one corner,
+Figures of the sign-off run of commit 8ed28e0 (2026-12-25), configuration haapole. Each line gives one row of the specification at one corner,
 its value or the range over that corner's samples, and the netlist it was simulated on.
 
 | Row | Figure | Value | Limit | Corner | From | Status |
 |---|---|---|---|---|---|---|
-| pole_after_trim | trim.pole_hz | 499.5 to 506.6 Hz (10 samples) | at least 485 and at most 515 | tt | schematic | met |
-| pole_after_trim | trim.pole_hz | 493.1 to 500.8 Hz (10 samples) | at least 485 and at most 515 | slow_cold | schematic | met |
-| pole_after_trim | trim.pole_hz | 496.9 to 512.1 Hz (10 samples) | at least 485 and at most 515 | fast_hot | schematic | met |
-| active_power | supply.active_uw | 1.606 uW | at most 1.5 | tt | schematic | not met |
-| powerdown_current | supply.pd_na | 53.87 nA | at most 20 | fast_hot | schematic | not met |
-| lowpass_thd_vo1 | thd.vo1_dbc | -81.64 dBc | at most -40 | tt | schematic | met |
-| lowpass_thd_vo1 | thd.vo1_dbc | -48.27 dBc | at most -40 | slow_cold | schematic | met |
-| lowpass_thd_vo1 | thd.vo1_dbc | -68.21 dBc | at most -40 | fast_hot | schematic | met |
-| lowpass_thd_vo2 | thd.vo2_dbc | -56.34 dBc | at most -40 | tt | schematic | met |
-| lowpass_thd_vo2 | thd.vo2_dbc | -34.43 dBc | at most -40 | slow_cold | schematic | not met |
-| lowpass_thd_vo2 | thd.vo2_dbc | -39.26 dBc | at most -40 | fast_hot | schematic | not met |
-| input_noise | noise.in_uvrms | 190.6 uVrms | at most 50 | tt | schematic | not met |
-| input_noise | noise.in_uvrms | 9.903e+05 uVrms | at most 50 | slow_cold | schematic | not met |
-| input_noise | noise.in_uvrms | 216.4 uVrms | at most 50 | fast_hot | schematic | not met |
-| input_noise_stretch | noise.in_uvrms | 190.6 uVrms | at most 25 | tt | schematic | not met (stretch) |
-| input_noise_stretch | noise.in_uvrms | 9.903e+05 uVrms | at most 25 | slow_cold | schematic | not met (stretch) |
-| input_noise_stretch | noise.in_uvrms | 216.4 uVrms | at most 25 | fast_hot | schematic | not met (stretch) |
-| lowpass_pole_typical | func.lp_pole_hz | 492.9 Hz | at least 450 and at most 550 | tt | schematic | met |
-| lowpass_single_pole | func.lp_slope_db_dec | -13.34 dB/dec | at least -22 and at most -18 | tt | schematic | not met |
-| vo2_gain | func.vo2_gain_error_pct | 0.2613 % | at most 10 | tt | schematic | met |
+| pole_after_trim | trim.pole_hz | 548.4 to 563.5 Hz (10 samples) | at least 485 and at most 515 | tt | schematic | not met |
+| pole_after_trim | trim.pole_hz | 563.5 to 572 Hz (10 samples) | at least 485 and at most 515 | slow_cold | schematic | not met |
+| pole_after_trim | trim.pole_hz | 536.6 to 553.8 Hz (10 samples) | at least 485 and at most 515 | fast_hot | schematic | not met |
+| pole_after_trim | trim.pole_hz | 548 to 558 Hz (10 samples) | at least 485 and at most 515 | sf | schematic | not met |
+| pole_after_trim | trim.pole_hz | 549.8 to 569.8 Hz (10 samples) | at least 485 and at most 515 | fs | schematic | not met |
+| pole_drift | trim.drift_pct | 24.13 % | at most 15 | tt | schematic | not met |
+| pole_drift | trim.drift_pct | 28.29 % | at most 15 | slow_cold | schematic | not met |
+| pole_drift | trim.drift_pct | 35.3 % | at most 15 | fast_hot | schematic | not met |
+| pole_drift | trim.drift_pct | 49.99 % | at most 15 | sf | schematic | not met |
+| pole_drift | trim.drift_pct | 67.15 % | at most 15 | fs | schematic | not met |
+| active_power | supply.active_uw | 1.461 uW | at most 1.5 | tt | schematic | met |
+| powerdown_current | supply.pd_na | 16.64 nA | at most 20 | fast_hot | schematic | met |
+| lowpass_thd_vo1 | thd.vo1_dbc | -81.23 dBc | at most -40 | tt | schematic | met |
+| lowpass_thd_vo1 | thd.vo1_dbc | -67.75 dBc | at most -40 | slow_cold | schematic | met |
+| lowpass_thd_vo1 | thd.vo1_dbc | -70.15 dBc | at most -40 | fast_hot | schematic | met |
+| lowpass_thd_vo2 | thd.vo2_dbc | -43.52 dBc | at most -40 | tt | schematic | met |
+| lowpass_thd_vo2 | thd.vo2_dbc | -44.6 dBc | at most -40 | slow_cold | schematic | met |
+| lowpass_thd_vo2 | thd.vo2_dbc | -54.34 dBc | at most -40 | fast_hot | schematic | met |
+| input_noise | noise.in_uvrms | 59.74 uVrms | at most 50 | tt | schematic | not met |
+| input_noise | noise.in_uvrms | 63.67 uVrms | at most 50 | slow_cold | schematic | not met |
+| input_noise | noise.in_uvrms | 57.26 uVrms | at most 50 | fast_hot | schematic | not met |
+| input_noise_stretch | noise.in_uvrms | 59.74 uVrms | at most 25 | tt | schematic | not met (stretch) |
+| input_noise_stretch | noise.in_uvrms | 63.67 uVrms | at most 25 | slow_cold | schematic | not met (stretch) |
+| input_noise_stretch | noise.in_uvrms | 57.26 uVrms | at most 25 | fast_hot | schematic | not met (stretch) |
+| lowpass_pole_typical | func.lp_pole_hz | 499.2 Hz | at least 450 and at most 550 | tt | schematic | met |
+| lowpass_single_pole | func.lp_slope_db_dec | -17.97 dB/dec | at least -22 and at most -18 | tt | schematic | not met |
+| vo2_gain | func.vo2_gain_error_pct | 0.2315 % | at most 10 | tt | schematic | met |
 | six_responses | modes.passed | 6 | at least 6 | tt | schematic | met |
-| six_responses | modes.passed | 0 | at least 6 | slow_cold | schematic | not met |
+| six_responses | modes.passed | 6 | at least 6 | slow_cold | schematic | met |
 | six_responses | modes.passed | 6 | at least 6 | fast_hot | schematic | met |
+| ddcc1_phase_margin | loop.ddcc1_pm_deg | 70.64 deg | at least 45 | tt | schematic | met |
+| ddcc1_phase_margin | loop.ddcc1_pm_deg | 74.4 deg | at least 45 | slow_cold | schematic | met |
+| ddcc1_phase_margin | loop.ddcc1_pm_deg | 65.77 deg | at least 45 | fast_hot | schematic | met |
+| ddcc2_phase_margin | loop.ddcc2_pm_deg | 69.92 deg | at least 45 | tt | schematic | met |
+| ddcc2_phase_margin | loop.ddcc2_pm_deg | 73.88 deg | at least 45 | slow_cold | schematic | met |
+| ddcc2_phase_margin | loop.ddcc2_pm_deg | 65.68 deg | at least 45 | fast_hot | schematic | met |
+| vcm_phase_margin_active | loop.vcm_active_pm_deg | 73.33 deg | at least 45 | tt | schematic | met |
+| vcm_phase_margin_active | loop.vcm_active_pm_deg | 89.34 deg | at least 45 | slow_cold | schematic | met |
+| vcm_phase_margin_active | loop.vcm_active_pm_deg | 64.7 deg | at least 45 | fast_hot | schematic | met |
+| vcm_phase_margin_powerdown | loop.vcm_powerdown_pm_deg | 60.18 deg | at least 45 | tt | schematic | met |
+| vcm_phase_margin_powerdown | loop.vcm_powerdown_pm_deg | 64.75 deg | at least 45 | slow_cold | schematic | met |
+| vcm_phase_margin_powerdown | loop.vcm_powerdown_pm_deg | 47.63 deg | at least 45 | fast_hot | schematic | met |
+| active_power_settled | supply.active_change_pct | 0.05058 % | at most 3 | tt | schematic | met |
+| lowpass_thd_vo2_mismatch | thd.vo2_dbc | -57.83 to -50.67 dBc (5 samples) | at most -40 | fast_hot | schematic | met |
 
-Rows that gave no value at some corner in the same run are listed below with
-the figures the runs did print (schematic netlists). At 0 C the macro has no
-valid operating point yet, which voids every slow_cold figure except the
-trim's, since the trim runs at 27 C at every process corner.
+Figures of the sign-off run of commit 8ed28e0 (2026-12-25), configuration haapole_core. Each line gives one row of the specification at one corner,
+its value or the range over that corner's samples, and the netlist it was simulated on.
 
-| Row | Figure | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| pole_drift | trim.drift_pct | no operating point at 0 C | no operating point at 0 C | 13.0 % | at most 15 % |
-| wakeup | wakeup.settle_ms | 2.00 ms | not settled (no operating point) | 1.39 ms | at most 2.5 ms |
-| ddcc1_phase_margin | loop.ddcc1_pm_deg | 57.6 deg | no operating point | no unity crossing found | at least 45 deg |
-| ddcc2_phase_margin | loop.ddcc2_pm_deg | 69.5 deg | no operating point | no unity crossing found | at least 45 deg |
-| vcm_phase_margin_active | loop.vcm_active_pm_deg | 78.9 deg | no operating point | no unity crossing found | at least 45 deg |
-| vcm_phase_margin_powerdown | loop.vcm_powerdown_pm_deg | 39.2 deg | no operating point | no unity crossing found | at least 45 deg |
+| Row | Figure | Value | Limit | Corner | From | Status |
+|---|---|---|---|---|---|---|
+| pole_drift | trim.drift_pct | 27.23 % | at most 15 | tt | extracted layout | not met |
+| pole_drift | trim.drift_pct | 33.75 % | at most 15 | slow_cold | extracted layout | not met |
+| pole_drift | trim.drift_pct | 34.69 % | at most 15 | fast_hot | extracted layout | not met |
 
-The error model, the control logic with its flow, the drawn core and the
-planted faults are not built yet; their rows stand in `signoff/pending`.
-The table above is written by `python3 -m haapole.report` from
-`doc/results/values.csv`, the `spec/values.csv` of that run.
+Rows that gave no value in that run:
 
+| Row | Why | Corner |
+|---|---|---|
+| wakeup, wakeup_stretch | at tt the start after a supply ramp ends 0.9 mV off the active level (the other three starts settle in 1.89 ms); at slow_cold and fast_hot no start ends within 1 % of the active level | tt, slow_cold, fast_hot |
+| wakeup_mismatch | no start settles at slow_cold or fast_hot, with or without mismatch | slow_cold, fast_hot |
+| model_pole_agreement | the error model is not built yet | tt, slow_cold, fast_hot |
+| ctrl_bench, ctrl_reset, ctrl_routed and the four slack rows | the control logic and its flow are not built yet | tt |
+
+Every unmet row stands in `signoff/pending` with its cause. The drawn core
+passes DRC (KLayout and Magic) and LVS, and both planted faults (TA1's
+linearization resistor at half length, and a layout slip that shorts the CB
+plates) are caught. The tables are written by `python3 -m haapole.report`
+from the `spec/values.csv` of each configuration of that run, kept in
+`doc/results/`.
 
 ## Sign-off
 
