@@ -483,17 +483,10 @@ proc leaf {cell devices ports groups caplist opts} {
 
     # verticals and tracks
     set ends {}
-    foreach d [dict get $cur drops] {
+    foreach d [concat [dict get $cur drops] [dict get $cur rises]] {
         lassign $d x y n
         set yt [dict get $track $n]
         rect metal3 [expr {$x - 0.15}] $yt [expr {$x + 0.15}] $y
-        via 2 $x $yt
-        dict lappend ends $n $x
-    }
-    foreach d [dict get $cur rises] {
-        lassign $d x y n
-        set yt [dict get $track $n]
-        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
         via 2 $x $yt
         dict lappend ends $n $x
     }
