@@ -229,7 +229,7 @@ at vcm and slow_cold they conduct a hundred times less than the PMOS.
 
 5.3 Series resistor of C1 withdrawn
 -----------------------------------
-The lead resistor of 4.2 made the low-pass a pole-zero pair and is gone.
+C1's series resistor (section 4.2) made the low-pass a pole-zero pair and is gone.
 C1 is on x directly. The follower delays are now corrected by a small
 copy of TA1 in positive feedback on x (xneg in DDTA1), whose conductance
 of about -1 % of gm1 leaves the all-pass quadrature where it is and moves
