@@ -254,6 +254,26 @@ block alone at tt (Iset = 50 nA): gm 0.313 uS, exponent of gm over Iset
 (TA2), 179 nA (TA1) and 208 nA (TA2) in all branches, gm Rout about 140,
 1.9 nA in power-down at fast_hot.
 
+The sweep of gm against Iset on the block alone (the first cut of this TA,
+27 C and 0.9 V at every process corner, out held at vcm) is recorded in
+the following table. The exponent is d ln gm / d ln Iset over 39 to 70 nA.
+
+======== ========== ========== ========== ========
+Process  39 nA (uS) 50 nA (uS) 70 nA (uS) Exponent
+======== ========== ========== ========== ========
+tt       0.2437     0.3137     0.4336     0.985
+ss       0.2415     0.3094     0.4183     0.939
+ff       0.2445     0.3150     0.4396     1.003
+sf       0.2385     0.3049     0.4091     0.922
+fs       0.2487     0.3170     0.4270     0.924
+======== ========== ========== ========== ========
+
+With TA1's final parameters the exponent, again on the block alone but
+with Iset scaled with temperature at each corner's own supply and
+temperature, is 0.98 (tt), 0.70 (slow_cold), 0.97 (fast_hot), 0.90 (sf)
+and 0.92 (fs); at slow_cold the tail sink leaves saturation near 70 nA.
+This sweep is not a make target yet.
+
 Driven directly on one well, the pair's body-effect curvature gave HD2 of
 -42 dBc at 50 mV, and at slow_cold the tail sink left saturation (57 mV)
 and took TA2 to -32.6 dBc. A small PMOS in the inp well (xinj) now feeds

@@ -108,7 +108,8 @@ Rows that gave no value in that run:
 Every unmet row stands in `signoff/pending` with its cause. The drawn core
 passes DRC (KLayout and Magic) and LVS, and both planted faults (TA1's
 linearization resistor at half length, and a layout slip that shorts the CB
-plates) are caught. The tables are written by `python3 -m haapole.report`
+plates) are caught. The crossing runs outside CI are in `doc/crossings.rst`.
+The tables are written by `python3 -m haapole.report`
 from the `spec/values.csv` of each configuration of that run, kept in
 `doc/results/`.
 
@@ -124,6 +125,9 @@ Two configurations are run. `signoff/haapole.toml` (kind models) holds the
 whole macro on its schematic transistors; `signoff/haapole_core.toml` (kind
 analog) holds the drawn core, its DRC, LVS and extraction, and the drift row
 simulated with the extracted core.
+
+A clean-clone CI run (`bash .ci/run` with an empty HOME, commit ccdeac9)
+took 20.5 minutes on 8 cores and ended SIGNOFF OPEN on both configurations.
 
 The tools used are those of the machine image: signoff, ngspice 45 with
 libngspice, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`.
