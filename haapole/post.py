@@ -107,6 +107,7 @@ def modes(folder):
 RELEASE_S = 1.1e-3
 SETTLE_SHARE = 0.01
 PROBES = ("x", "w1", "ddcc1_wp", "ddcc1_wn")
+PROBE_COLUMNS = ("v(xdut.x)", "v(xdut.xcore.w1)", "v(xdut.xcore.xddta1.xddcc.wp)", "v(xdut.xcore.xddta1.xddcc.wn)")
 STARTS = ("op", "ramp", "vss", "vdd")
 
 
@@ -120,9 +121,6 @@ def active_levels(path):
     except KeyError as error:
         raise measure.MeasureError(f"{path}: no column {error}") from error
     return levels
-
-
-PROBE_COLUMNS = ("v(xdut.x)", "v(xdut.xcore.w1)", "v(xdut.xcore.xddta1.xddcc.wp)", "v(xdut.xcore.xddta1.xddcc.wn)")
 
 
 def settle_from(path, active):
@@ -164,7 +162,6 @@ def wakeup(folder):
 
 POWERDOWN_WINDOW = (0.6e-3, 0.95e-3)
 ACTIVE_WINDOWS = {"3ms": (4.0e-3, 4.5e-3), "20ms": (21.0e-3, 21.5e-3)}
-AGREEMENT_PCT = 3.0
 
 
 def supply(folder):
