@@ -7,9 +7,10 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
+
+from haapole.runner import run_logged
 
 RTL = "rtl/haapole_ctrl.sv"
 TIMEOUT_S = 600
@@ -49,16 +50,7 @@ def parse_summary(text, bench, counter):
 
 
 def _run(command, log, timeout):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} timed out after {timeout} s") from error
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
-    return result.stdout
+    return run_logged(command, log, timeout, BenchError)
 
 
 def run_bench(root, folder, bench, counter, timeout=TIMEOUT_S):

@@ -9,8 +9,9 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
+
+from haapole.runner import run_logged
 
 CONFIG = "flow/config.mk"
 SDC = "flow/constraint.sdc"
@@ -129,16 +130,7 @@ def parse_sta(text):
 # ------------------------------------------------------------------------
 
 def _run(command, log, timeout, cwd=None):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=cwd)
-    except subprocess.TimeoutExpired as error:
-        raise FlowError(f"{command[0]} timed out after {timeout} s") from error
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"{' '.join(command[:2])} ... exited with {result.returncode}, see {log}")
-    return result.stdout
+    return run_logged(command, log, timeout, FlowError, cwd=cwd)
 
 
 class Flow:

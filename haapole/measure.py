@@ -15,8 +15,8 @@ class MeasureError(ValueError):
 # Data files
 # ------------------------------------------------------------------------
 
-def read_columns(path, count):
-    """The numeric columns of an ngspice wrdata file, which must have exactly count columns."""
+def read_rows(path, count, minimum=1):
+    """The rows of numbers in a data file, exactly count to a row and at least minimum rows."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -29,12 +29,17 @@ def read_columns(path, count):
                 rows.append([float(word) for word in words])
             except ValueError as error:
                 raise MeasureError(f"{path}:{number}: {error}") from error
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected at least {minimum}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    return data.T
+    return data
+
+
+def read_columns(path, count):
+    """The numeric columns of an ngspice wrdata file, which must have exactly count columns."""
+    return read_rows(path, count, minimum=2).T
 
 
 def read_complex(path, vectors):

@@ -284,21 +284,10 @@ def ddcc_nodes(yp1, w, bias):
 
 def read_rows(path, count):
     """Rows of numbers written by echo, exactly count to a row."""
-    rows = []
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                words = line.split()
-                if not words:
-                    continue
-                if len(words) != count:
-                    raise BlockRunError(f"{path}:{number}: {len(words)} values, expected {count}")
-                rows.append([float(word) for word in words])
-    except ValueError as error:
-        raise BlockRunError(f"{path}: {error}") from error
-    if not rows or not np.all(np.isfinite(rows)):
-        raise BlockRunError(f"{path}: no rows, or a value that is not finite")
-    return rows
+        return measure.read_rows(path, count)
+    except measure.MeasureError as error:
+        raise BlockRunError(str(error)) from error
 
 
 def echo(name, values, path):
@@ -355,6 +344,22 @@ BIAS_PROBES = ["vmeas_ib1 ib1_out ib1 dc 0", "vmeas_ib2 ib2_out ib2 dc 0", "vmea
 BIAS_CURRENTS = ("i(vmeas_ib1)", "i(vmeas_ib2)", "i(vmeas_iset2)", "i(vmeas_iset1)")
 
 
+def bias_chain(project, code, vdig):
+    """The bias block and the DAC at code, into the Iset and bias diodes of the core's blocks."""
+    return [
+        *project.fixture_lines(("bref", "rref")),
+        *code_sources(code, vdig),
+        project.top_instance("bias", BIAS_NETS["bias"]),
+        project.top_instance("idac5", BIAS_NETS["idac5"]),
+        *BIAS_PROBES,
+        project.ta1.line("xta1", ta_nodes("vcm", "vcm", "iset1")),
+        project.neg.line("xneg", ta_nodes("vcm", "vcm", "iset1")),
+        project.ta2.line("xta2", ta_nodes("vcm", "vcm", "iset2")),
+        project.ddcc1.line("xd1", ddcc_nodes("vcm", "w1", "ib1")),
+        project.ddcc2.line("xd2", ddcc_nodes("vcm", "w2", "ib2")),
+    ]
+
+
 def dac_deck(project, conditions, vdig):
     """vcm_gen, the bias block and the DAC at code 0, each output into the diodes of its block.
 
@@ -367,16 +372,7 @@ def dac_deck(project, conditions, vdig):
         "vref_sup ref_sup 0 dc {vdd}",
         "ven en 0 dc {vdig}",
         project.top_instance("vcm_gen"),
-        *project.fixture_lines(("bref", "rref")),
-        *code_sources(DAC_CODE, vdig),
-        project.top_instance("bias", BIAS_NETS["bias"]),
-        project.top_instance("idac5", BIAS_NETS["idac5"]),
-        *BIAS_PROBES,
-        project.ta1.line("xta1", ta_nodes("vcm", "vcm", "iset1")),
-        project.neg.line("xneg", ta_nodes("vcm", "vcm", "iset1")),
-        project.ta2.line("xta2", ta_nodes("vcm", "vcm", "iset2")),
-        project.ddcc1.line("xd1", ddcc_nodes("vcm", "w1", "ib1")),
-        project.ddcc2.line("xd2", ddcc_nodes("vcm", "w2", "ib2")),
+        *bias_chain(project, DAC_CODE, vdig),
     ]
 
     def steps(condition):
@@ -636,16 +632,7 @@ def wake_deck(project, condition, rail, vdig, code):
         "ven_force en_force 0 dc 0",
         "ben en_drv 0 v = {vdig}*max(v(en_step), v(en_force))",
         "ren en_drv en 1k",
-        *project.fixture_lines(("bref", "rref")),
-        *code_sources(code, vdig),
-        project.top_instance("bias", BIAS_NETS["bias"]),
-        project.top_instance("idac5", BIAS_NETS["idac5"]),
-        *BIAS_PROBES,
-        project.ta1.line("xta1", ta_nodes("vcm", "vcm", "iset1")),
-        project.neg.line("xneg", ta_nodes("vcm", "vcm", "iset1")),
-        project.ta2.line("xta2", ta_nodes("vcm", "vcm", "iset2")),
-        project.ddcc1.line("xd1", ddcc_nodes("vcm", "w1", "ib1")),
-        project.ddcc2.line("xd2", ddcc_nodes("vcm", "w2", "ib2")),
+        *bias_chain(project, code, vdig),
     ]
     active, record = f"wake_active_{condition.label}.txt", f"wake_{condition.label}.txt"
 

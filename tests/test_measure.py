@@ -181,6 +181,20 @@ def test_garbled_columns_fail(tmp_path, text):
         measure.read_columns(path, 2)
 
 
+def test_read_rows_keeps_one_row(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("5.0 -2.5\n")
+    assert measure.read_rows(path, 2).tolist() == [[5.0, -2.5]]
+
+
+@pytest.mark.parametrize("text", ["", "1.0 2.0 3.0\n", "1.0 inf\n"])
+def test_read_rows_garbled_fail(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_rows(path, 2)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         measure.read_columns(tmp_path / "absent.txt", 2)
