@@ -638,3 +638,67 @@ out of range is now compared at the end code nearer quadrature, where the
 tester leaves it. On a copy with the fault the row then reads 12.1 % at tt
 and 13.9 % at slow_cold (code 31, transistors 533 Hz, model 459 Hz), and
 without it 0.47 % at tt, 1.28 % at slow_cold and 1.63 % at fast_hot.
+
+7. Release hold and regulator
+=============================
+
+The figures of this section come from block decks and ``signoff sim``
+runs of single benches on the working tree after commit 983a52a
+(schematic core), unless a run is named.
+
+7.1 Release hold of the DDCC wells
+----------------------------------
+The release kick of sections 4.4 and 6.3 came from the pair gates, which
+fall from vdd at release while the precharge switches open at the same
+moment, so the gate swing reached the floating wells through the pairs'
+gate-to-bulk capacitance. Holding the precharge alone for 2 ms did not
+help. The inputs are connected a few microseconds after en, so their step
+stayed stored on the CBs and vo1 ran to +257 mV.
+
+Each DDCC now sums its CBs and pseudo-resistors onto a node of its own
+(sump, sumn), which a join switch ties to the pair well. From en until a
+timer fires, the joins are open, the summing nodes follow the inputs by
+charge and the wells stay on vcm while the gates come down. The timer is
+a 1/16 copy of the bias port current discharging 0.8 pF, so it starts
+with the bias as the gates do. It fires after 0.60 ms at tt (gates settled
+by 0.33 ms), 0.40 ms at fast_hot and 0.90 ms at slow_cold. The precharge
+then opens and the joins close one gate later. The second stage and the
+output clamps wait for the same timer, because an output running open
+loop during the hold sat 150 to 250 mV off vcm and pushed charge through
+the pseudo-resistors into the summing nodes (vo1 9 mV off at tt).
+
+With the kick gone the wells came to rest at vcm, 9.9 mV above their
+operating-point level at tt, since the pair drain and the n-well leak out
+of the input well. A cut-off lvt PMOS in a well on vdd, with its drain and
+source on the input well and twice the drain junction of the pair, now
+returns that current and moves the level to 3 to 4 mV below vcm at tt.
+
+At tt, 3 ms after release, every well now sits within 3.8 mV of its
+operating-point level (DDCC2 was 42 mV), and the supply reads 1.263 uW
+3 ms and 20 ms after release (1.461 uW before). The DDCC margins stay at
+66 to 74 degrees at tt, slow_cold and fast_hot, and power-down at
+fast_hot is unchanged (16.64 nA). The core grows by 3.4 % to 2101 by
+640 um, and its DRC and LVS pass. The wake-up at tt takes 2.09 ms against
+1.89 ms, since the outputs wait for the timer.
+
+At fast_hot the wells still land about 11 mV above their level, because
+the n-well to substrate leakage (2.9 pA at 70 C) outweighs the return
+device. At slow_cold the wells' operating-point level is set by the
+simulator's gmin across the junctions (1e-14 S against 7.6e-15 S of the
+pseudo-resistors), so it is no physical target. The return device's
+junctions carry about twice the drain junction's saturation current,
+whose shot noise ngspice leaves out.
+
+7.2 Wake-up offset at fast_hot
+------------------------------
+At fast_hot vo1 ended 3.17 mV off its active level in all four starts,
+six times the 1 % band. With the input at vcm in place of 50 mV above it,
+the offset falls to 0.34 mV, and with the pseudo-resistors replaced by
+linear resistors of the same small-signal value the release settles in
+1.57 ms. The cause is therefore the difference between the DC division of
+the 50 mV input through the nonlinear pseudo-resistors and its division
+by charge through the CBs. The operating point is the state that the
+wells reach only after their time constant, about 0.27 s at fast_hot.
+Two pseudo-resistors in series in every branch reduced the offset only to
+2.64 mV, and the release hold of section 7.1 to 2.89 mV. Neither was
+enough, and the series pair was not taken.

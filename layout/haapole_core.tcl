@@ -601,18 +601,23 @@ proc child_map {lib parent inst child} {
 # ------------------------------------------------------------------------
 # The input wells follow ABBA (wp, wn, wn, wp), each half with its own
 # pseudo-resistors and tap. The loads and the PPF pair are interdigitated
-# with a dummy at each end.
+# with a dummy at each end. The well release timer and its logic take a
+# group of their own on each rail, and the leakage return devices of the
+# two wells are interleaved in a vdd well.
 
 set ddcc_groups {
     {vss {xen1 xen3 xsb xsc xsd1 xsd2 xswn xrsw xb0a xb0b xb1 xb2 xmcb xmca tap}}
+    {vss {xtsnk xt1n xt2n xt3n xjna xjnb tap}}
     {vss {dummy:xm5 xm5:2 xm6:2 xm7:2 xm8:2 xm8:2 xm7:2 xm6:2 xm5:2 dummy:xm5 tap}}
     {vss {xm10 xm10c xm11 xm11c tap}}
     {vdd {xen2 xen4 xsp xsr xsg xswp xp0 xmcp xm12 xm9 xhdr tap}}
+    {vdd {xtpre xt1p xt2p xt3p xjpa xjpb tap}}
+    {vdd {xlkp:2 xlkn:2 xlkn:2 xlkp:2 tap}}
     {vcm {xrep tap}}
     {wp  {xm1:2 xrp1.xm1 xrp1.xm2 xrp2.xm1 xspp tap}}
     {wn  {xm2:2 xrn1.xm1 xrn1.xm2 xrn2.xm1 xspn tap}}
-    {wn  {xm2:2 xrn2.xm2 xrn3.xm1 xrn3.xm2 tap}}
-    {wp  {xm1:2 xrp2.xm2 xrp3.xm1 xrp3.xm2 tap}}
+    {wn  {xm2:2 xrn2.xm2 xrn3.xm1 xrn3.xm2 xjn tap}}
+    {wp  {xm1:2 xrp2.xm2 xrp3.xm1 xrp3.xm2 xjp tap}}
     {-   {xrz}}
 }
 
@@ -624,7 +629,7 @@ proc ddcc_caps {lib units} {
         if {$i % 2} {set set [lreverse $set]}
         foreach c $set {lappend order [list $c $units]}
     }
-    return [linsert $order 0 {xcc 1}]
+    return [linsert $order 0 {xcc 1} {xtcap 1}]
 }
 
 # ------------------------------------------------------------------------

@@ -104,26 +104,52 @@ xrz   d1   mill vss sky130_fd_pr__res_high_po w=0.35 l={rz*1070}
 * ------------------------------------------------------------------------
 * input capacitors and well bias
 * ------------------------------------------------------------------------
-xcp1  wp   yp1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcp2  wp   yp2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcp3  wp   vcm sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xrp1  yp1  wp  wp pseudores
-xrp2  yp2  wp  wp pseudores
-xrp3  vcm  wp  wp pseudores
+* The capacitors and pseudo-resistors sum onto sump and sumn, which the
+* join switches tie to the pair wells wp and wn. At release the joins open
+* while the wells stay precharged and the pair gates come down from vdd, so
+* the gate charge goes to vcm instead of the summing node. The joins close
+* once the gates have settled, and the charge of the summing node then
+* spreads over the well as it would have with no switch at all.
+xcp1  sump yp1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcp2  sump yp2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcp3  sump vcm sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xrp1  yp1  sump wp pseudores
+xrp2  yp2  sump wp pseudores
+xrp3  vcm  sump wp pseudores
+* about 130 kOhm at slow_cold, so its pole with the well's 1.5 pF sits
+* near 0.8 MHz
+xjp   sump join wp   wp  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcn1  wn   yn1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcn2  wn   yn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xcn3  wn   w   sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
-xrn1  yn1  wn  wn pseudores
-xrn2  yn2  wn  wn pseudores
-xrn3  w    wn  wn pseudores
+xcn1  sumn yn1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcn2  sumn yn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xcn3  sumn w   sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cb)} l={sqrt(500*cb)}
+xrn1  yn1  sumn wn pseudores
+xrn2  yn2  sumn wn pseudores
+xrn3  w    sumn wn pseudores
+xjn   sumn join wn   wn  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* leakage return
+* The pair drain and the n-well leak out of the input well, which left its
+* DC level 10 mV below vcm at tt (14 mV at fast_hot), while every release
+* starts from vcm. Twice the drain junction, in a vdd well with drain and
+* source on the input well, returns that current and brings the DC level
+* to 3 to 4 mV below vcm at tt (10 to 11 mV at fast_hot). The gate sits
+* on vdd, so the device never conducts.
+xlkp  wp   vdd  wp   vdd sky130_fd_pr__pfet_01v8_lvt w={wpair} l=0.35
++ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.03*wpair}
+xlkn  wn   vdd  wn   vdd sky130_fd_pr__pfet_01v8_lvt w={wpair} l=0.35
++ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.03*wpair}
 
 * ------------------------------------------------------------------------
 * power-down
 * ------------------------------------------------------------------------
 xsb   bias enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsp   mir  eni vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsc   casc enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The second stage and the output clamp wait for settled, not en. With the
+* wells held the loop is open, and a running output sat 150 to 250 mV off
+* vcm through the hold. The charge it pushed through the pseudo-resistors
+* into the summing nodes left vo1 9 mV off at tt.
+xsp   mir  settled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc   casc hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsr   pref eni vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pair gates go above vcm, because lvt devices at zero Vsg still conduct at fast_hot
 xsg   gate eni vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5    ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -132,15 +158,43 @@ xsd2  d2   enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 
 * supply header of the PMOS mirrors, because xm9 at zero Vsg leaks several
 * nA into the output clamp at fast_hot
-xhdr  vsw  enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+xhdr  vsw  hold vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 
 * output clamp
-xswn  w    enb vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswp  w    eni vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswn  w    hold vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswp  w    settled vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Each precharge switch sits in the well it serves, so its junctions are
-* zero-biased and draw no current from the well.
-xspp  wp   eni vcm  wp  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xspn  wn   eni vcm  wn  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* zero-biased and draw no current from the well. They let go on settled,
+* not on en.
+xspp  wp   settled vcm  wp  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspn  wn   settled vcm  wn  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------
+* well release timer
+* ------------------------------------------------------------------------
+* A 1/16 copy of the bias port current discharges the timer node from
+* vdd. It starts with the bias, as the pair gates do, and the gates slew on
+* half the port current, so the two delays track over corners. 0.8 pF
+* gives 0.6 ms at tt and 0.45 ms at fast_hot against 0.3 to 0.4 ms of slew.
+xtpre timer eni  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtsnk timer bias vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtcap timer vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Three inverters square the slow ramp, 1 um long to limit the crossing
+* current of the first.
+xt1n  tmid1 timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt1p  tmid1 timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt2n  hold tmid1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt2p  hold tmid1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3n  settled hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3p  settled hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* join = en and not settled. The joins close one gate delay after the
+* precharge switches open, and close at once in power-down.
+xjna  join  enb     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xjnb  join  settled vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xjpa  jmid  enb     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xjpb  join  settled jmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends ddcc

@@ -69,6 +69,12 @@ xj_ddcc1_wn   vss xcore.xddta1.xddcc.wn sky130_fd_pr__model__parasitic__diode_pw
 xj_ddcc2_wp   vss xcore.xddta2.xddcc.wp sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
 xj_ddcc2_wn   vss xcore.xddta2.xddcc.wn sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=130
 
+* DDCC summing nodes, the CB plates' wiring to the join switches
+cw_ddcc1_sump xcore.xddta1.xddcc.sump vss 5f
+cw_ddcc1_sumn xcore.xddta1.xddcc.sumn vss 5f
+cw_ddcc2_sump xcore.xddta2.xddcc.sump vss 5f
+cw_ddcc2_sumn xcore.xddta2.xddcc.sumn vss 5f
+
 * signal nets
 cw_x          x          vss 20f
 cw_vo1        vo1        vss 25f
