@@ -26,12 +26,27 @@ xd6 d5  d6  d6  d5  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xd7 d6  d7  d7  d6  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd8 d7  d8  d8  d7  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd9 d8  vss vss d8  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 9 pF MIM divider on the tap, five units to vdd and four to vss
+* The diodes pass picoamperes at slow_cold, where the input pair's gate
+* charge pulled the bare tap 40 mV down at release and it took
+* milliseconds to return. The capacitors hold it against that kick and set
+* it to 5/9 vdd along a supply ramp.
+xcref1 vdd  vref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref2 vdd  vref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref3 vdd  vref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref4 vdd  vref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref5 vdd  vref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref6 vref vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref7 vref vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref8 vref vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcref9 vref vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------
-* Long strong-inversion chain with gates on vss: a few nA that moves with
-* process as a square law, not exponentially.
+* Chain with gates on vss. It runs in weak inversion, so nb moves about
+* 19 times from slow_cold to fast_hot (0.14, 0.61 and 2.7 nA at slow_cold,
+* tt and fast_hot), and the active tail with it (1.9 to 30 nA).
 xr1 vdd vss r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr2 r1 vss r2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr3 r2 vss r3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
