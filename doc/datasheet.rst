@@ -114,9 +114,12 @@ model plot in section 8.
 With en low every bias current is gated and vdd, vcm and every well stay
 up. insel puts every filter input on vcm, switches hold x, vo1 and w1 at
 vcm, the input pair gates are driven to vdd and the wells are precharged
-to vcm. vcm_gen stays on and sinks what the core leaks into the rail. On
-release the wells let go first, and insel connects the inputs 0.4 to 5 us
-later, so no input step is left on a well.
+to vcm. vcm_gen stays on and sinks what the core leaks into the rail.
+insel connects the inputs 0.4 to 5 us after release. Each DDCC keeps its
+wells on vcm while its pair gates come down, with its CBs summing on a
+node of their own, and joins that node to the wells when a timer started
+by its bias fires (0.40 ms at fast_hot, 0.60 ms at tt and 0.90 ms at
+slow_cold), so the gate swing leaves no charge on the wells.
 
 The wake-up bench releases the macro in LP+ with the input 50 mV above vcm
 from four starts: the power-down operating point, the first release after
@@ -127,10 +130,13 @@ power-down. Settling is judged against the active operating value within
 .. image:: wakeup.png
    :width: 80%
 
-At the release the pair gates come down from vdd and couple into the
-DDCC wells. DDCC2's wells are left about 42 mV below their operating
-level for seconds, so the active supply current 3 to 20 ms after release
-reads about 10 % above that of the operating point.
+At tt every well sits within 3.8 mV of its operating level 3 ms after
+release, and the supply reads the same 3 ms and 20 ms after release. At
+slow_cold and fast_hot no start settles within 5 ms (section 11). At
+slow_cold TA1's replica gates, parked at vdd, take about 1.65 ms to come
+down. At fast_hot the wells' DC level through the nonlinear
+pseudo-resistors differs from their charge division by a few millivolts,
+which the wells reach only after about 0.27 s.
 
 7. Supply current by block
 ==========================

@@ -667,27 +667,25 @@ output clamps wait for the same timer, because an output running open
 loop during the hold sat 150 to 250 mV off vcm and pushed charge through
 the pseudo-resistors into the summing nodes (vo1 9 mV off at tt).
 
-With the kick gone the wells came to rest at vcm, 9.9 mV above their
-operating-point level at tt, since the pair drain and the n-well leak out
-of the input well. A cut-off lvt PMOS in a well on vdd, with its drain and
-source on the input well and twice the drain junction of the pair, now
-returns that current and moves the level to 3 to 4 mV below vcm at tt.
+With the kick gone the wells come to rest at vcm, 9.9 mV above their
+operating-point level at tt, because the pair drain and the n-well leak
+out of the input well. A cut-off lvt PMOS in a well on vdd, with its
+drain and source on the input well and twice the drain junction of the
+pair, returned that current and brought the wells within 3.8 mV of their
+level at tt. It was drawn and then withdrawn after a full sign-off run of
+8779d7a. At slow_cold, where the pseudo-resistors conduct less than the
+simulator's gmin across the junctions, the return device's junctions
+moved the wells' operating point from 40 mV below vcm to 8 to 10 mV
+above it. The DDCC currents there fell from 1.38 to 1.10 uA in all, the
+input noise at slow_cold rose from 63.8 to 72.2 uVrms, the drift of the
+extracted core at slow_cold from 31.9 to 80.3 %, and the operating point
+of one trim die at slow_cold (sample 5) failed even in its transient
+fallback. Without it the wake-up at tt settles in 1.93 ms, and the ten
+trim dies at slow_cold all run.
 
-At tt, 3 ms after release, every well now sits within 3.8 mV of its
-operating-point level (DDCC2 was 42 mV), and the supply reads 1.263 uW
-3 ms and 20 ms after release (1.461 uW before). The DDCC margins stay at
-66 to 74 degrees at tt, slow_cold and fast_hot, and power-down at
-fast_hot is unchanged (16.64 nA). The core grows by 3.4 % to 2101 by
-640 um, and its DRC and LVS pass. The wake-up at tt takes 2.09 ms against
-1.89 ms, since the outputs wait for the timer.
-
-At fast_hot the wells still land about 11 mV above their level, because
-the n-well to substrate leakage (2.9 pA at 70 C) outweighs the return
-device. At slow_cold the wells' operating-point level is set by the
-simulator's gmin across the junctions (1e-14 S against 7.6e-15 S of the
-pseudo-resistors), so it is no physical target. The return device's
-junctions carry about twice the drain junction's saturation current,
-whose shot noise ngspice leaves out.
+The core grows by 3.4 % to about 2101 by 640 um for the hold, and DRC
+and LVS pass. The DDCC margins stay at 66 to 74 degrees at tt, slow_cold
+and fast_hot, and power-down at fast_hot is unchanged (16.64 nA).
 
 7.2 Wake-up offset at fast_hot
 ------------------------------
@@ -702,3 +700,77 @@ wells reach only after their time constant, about 0.27 s at fast_hot.
 Two pseudo-resistors in series in every branch reduced the offset only to
 2.64 mV, and the release hold of section 7.1 to 2.89 mV. Neither was
 enough, and the series pair was not taken.
+
+7.3 Regulator recovery at slow_cold
+-----------------------------------
+At slow_cold vcm sagged from 0.469 V to 0.338 V about 0.6 ms after
+release and came back at about 40 V/s, so vo1 never settled in the wake-up
+bench's 5 ms. Two causes showed in the operating points and the
+transients. The reference tap is fed by the nine-diode divider, which
+passes picoamperes at slow_cold, so the input pair's gate charge pulled
+vref from 0.472 V to 0.430 V at release and the sag took it to 0.394 V,
+from where it crept back at about 7 V/s. The error amplifier's tail is a
+copy of nb, whose chain runs in weak inversion and gives 0.14 nA at
+slow_cold, 0.61 nA at tt and 2.66 nA at fast_hot (active tail 1.9, 7.5
+and 30 nA).
+
+Attempts on the wake-up row, continued from section 5.8:
+
+4. The release hold of section 7.1: the starts at tt settle in 2.09 ms
+   (1.89 ms before), the wells stay within 3.8 mV of their level, and
+   slow_cold and fast_hot still do not settle.
+5. A 9 pF MIM divider on the reference tap (five units to vdd, four to
+   vss), which holds it at 5/9 vdd against the kick and along a supply
+   ramp. vcm at slow_cold is now 0.3 mV from its level 5 ms after
+   release (about 50 mV low before), and the operating points are
+   unchanged. Taken. The whole-circuit bench at slow_cold now fails 3 of
+   its 11 checks, against 5 before.
+6. An active tail mirrored from the bias block's iref diode (20 nA) and a
+   keeper eight times wider: vcm returns within 0.9 mV 1 ms after release
+   at slow_cold and the loop keeps 52 to 72 degrees, but the plain active
+   operating point at slow_cold fell back to a transient operating point,
+   and with a 10 nA tail so did the low-RC cold crossing and the loop
+   bench at slow_cold. Not taken.
+
+What still holds the row open at slow_cold is the timing of the core.
+DDCC1's output is released by its timer about 0.9 ms after en, and x then
+waits until about 2.8 ms before it starts to integrate. In addition, the
+active operating point that settling is judged against is set at
+slow_cold by the simulator's gmin across the well junctions (1e-14 S
+against 7.6e-15 S of the pseudo-resistors): it puts DDCC1's wells 21 mV
+above vcm, where the transient leaves them at 15 mV, and vo1 heads for
+47 mV against the operating point's 49.3 mV.
+
+The wait of x comes from TA1. Its replica gates gp and gn are parked at
+vdd in power-down, and at slow_cold they come down to their 0.11 V level
+only about 2.75 ms into the run, 1.65 ms after release, because each
+carries about 3800 um2 of pair and replica gate (roughly 30 pF) and is
+discharged by the replica branch alone. Until then TA1 gives almost no
+current, although DDCC1 has driven w1 46 mV above vcm since 2.2 ms (one
+start of the wake-up deck with TA1's nodes probed, slow_cold). A faster
+release of these gates needs new devices in the drawn core and was not
+done.
+
+7.4 The macro on the extracted core, continued
+----------------------------------------------
+The operating point of section 6.1 was traced on the power-down macro at
+slow_cold. Plain Newton and dynamic gmin stepping fail on the schematic
+core too, and true gmin stepping converges on both after about 900
+iterations. Nodesets on vcm_gen's divider and bias chain let plain Newton
+converge in 76 iterations, so the stall lies there and not in the core.
+The extraction costs 35 times more per iteration, because its 547 fingers
+(245 devices in the schematic) make Sparse 1.3 fill 324 k matrix entries
+against 49 k. Every device, net, well and MIM plate of the extraction
+matches the schematic, so the layout has no fault here.
+
+Merging each device's parallel fingers brings the wake-up bench at
+slow_cold to the schematic's time (8.0 min against 7.7 min). The merge
+does not give the finger-by-finger answers, though. At tt the untrimmed
+low-pass pole reads 551.4 Hz on the extraction as drawn, 508.9 Hz with
+fingers merged into one device of the summed width, and 526.3 Hz with
+fingers merged into one device of the finger width and m equal to their
+count, against 501.3 Hz on the schematic. The cause is not yet known. One
+candidate is the gmin of 1e-14 S that ngspice puts across every junction,
+since the 40 junctions of a 20-finger input device then conduct about
+4e-13 S, as much as the pseudo-resistors at tt. Until the difference is
+traced the macro's rows stay on the schematic.

@@ -242,7 +242,12 @@ and none eased a limit. The following table gives them in order.
      - The release kick leaves DDCC2's wells 45 mV low, and active power
        reads 1.61 uW against 1.44 uW at the operating point.
      - blocks active_power
-     - No well more than 5 mV from vcm after release.
+     - Each DDCC's wells stay on vcm until a timer started by its bias
+       has let the pair gates settle, with the CBs summed on a node of
+       their own that joins the well then, and a leakage return on each
+       input well. At tt every well is within 3.8 mV of its level 3 ms
+       after release and active power reads 1.263 uW 3 ms and 20 ms
+       after release (design notes, 7.1).
      - active_power_settled row (3 ms against 20 ms after release)
    * - 21
      - The fixed terms of the pole-to-quadrature ratio fill its budget.

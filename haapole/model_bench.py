@@ -125,6 +125,9 @@ def excerpt(lines, cell, name, element, ports):
     chosen = [line for line in body if line.split()[0].lower() == element.lower()]
     if len(chosen) != 1:
         raise BlockRunError(f"no element {element} in {cell}")
+    missing = [port for port in ports if port not in chosen[0].split()[1:]]
+    if missing:
+        raise BlockRunError(f"{element} in {cell} is not on {', '.join(missing)}")
     return [f".subckt {name} {' '.join(ports)} {' '.join(params)}".rstrip(), chosen[0], f".ends {name}"]
 
 
@@ -426,7 +429,7 @@ def ta_decks(project, conditions, rails):
             project.neg.line("xneg", ta_nodes("nega", "nega", "iset1")),
             "vc1 nc1 0 dc 0 ac 1",
             *project.c1_lines("nc1", "0"),
-            *excerpt(project.cells, "ddcc", "model_cb", "xcp1", ["wp", "yp1"]),
+            *excerpt(project.cells, "ddcc", "model_cb", "xcp1", ["sump", "yp1"]),
             "vcb1 ncb1 0 dc 0 ac 1",
             project.ddcc1.line("xcb1", ["0", "ncb1"], "model_cb"),
             "vcb2 ncb2 0 dc 0 ac 1",

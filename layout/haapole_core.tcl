@@ -602,8 +602,7 @@ proc child_map {lib parent inst child} {
 # The input wells follow ABBA (wp, wn, wn, wp), each half with its own
 # pseudo-resistors and tap. The loads and the PPF pair are interdigitated
 # with a dummy at each end. The well release timer and its logic take a
-# group of their own on each rail, and the leakage return devices of the
-# two wells are interleaved in a vdd well.
+# group of their own on each rail.
 
 set ddcc_groups {
     {vss {xen1 xen3 xsb xsc xsd1 xsd2 xswn xrsw xb0a xb0b xb1 xb2 xmcb xmca tap}}
@@ -612,7 +611,6 @@ set ddcc_groups {
     {vss {xm10 xm10c xm11 xm11c tap}}
     {vdd {xen2 xen4 xsp xsr xsg xswp xp0 xmcp xm12 xm9 xhdr tap}}
     {vdd {xtpre xt1p xt2p xt3p xjpa xjpb tap}}
-    {vdd {xlkp:2 xlkn:2 xlkn:2 xlkp:2 tap}}
     {vcm {xrep tap}}
     {wp  {xm1:2 xrp1.xm1 xrp1.xm2 xrp2.xm1 xspp tap}}
     {wn  {xm2:2 xrn1.xm1 xrn1.xm2 xrn2.xm1 xspn tap}}

@@ -128,18 +128,6 @@ xrn2  yn2  sumn wn pseudores
 xrn3  w    sumn wn pseudores
 xjn   sumn join wn   wn  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* leakage return
-* The pair drain and the n-well leak out of the input well, which left its
-* DC level 10 mV below vcm at tt (14 mV at fast_hot), while every release
-* starts from vcm. Twice the drain junction, in a vdd well with drain and
-* source on the input well, returns that current and brings the DC level
-* to 3 to 4 mV below vcm at tt (10 to 11 mV at fast_hot). The gate sits
-* on vdd, so the device never conducts.
-xlkp  wp   vdd  wp   vdd sky130_fd_pr__pfet_01v8_lvt w={wpair} l=0.35
-+ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.03*wpair}
-xlkn  wn   vdd  wn   vdd sky130_fd_pr__pfet_01v8_lvt w={wpair} l=0.35
-+ ad={0.29*wpair} as={0.29*wpair} pd={1.03*wpair} ps={1.03*wpair}
-
 * ------------------------------------------------------------------------
 * power-down
 * ------------------------------------------------------------------------

@@ -450,6 +450,8 @@ def test_instance_and_excerpt():
     assert piece == [".subckt amp_cap a c w=2 cb=4", "xc1 a c sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}", ".ends amp_cap"]
     with pytest.raises(model_bench.BlockRunError):
         model_bench.excerpt(CELLS.splitlines(), "amp", "none", "xq9", ["a"])
+    with pytest.raises(model_bench.BlockRunError, match="not on b"):
+        model_bench.excerpt(CELLS.splitlines(), "amp", "amp_cap", "xc1", ["a", "b"])
 
 
 def test_c1_is_the_mim_capacitance_from_x_to_vcm():
