@@ -100,7 +100,7 @@ current at code 11.
 
 The delays of the two DDCC followers put the low-pass -3 dB pole 9 to
 13 % above the all-pass quadrature that the trim reads, so the trimmed
-low-pass pole lands at 537 to 572 Hz over the fifty dies of the five
+low-pass pole lands at 538 to 572 Hz over the fifty dies of the five
 process corners (section 11). The trimmed poles are plotted below, and the
 pole over the codes, from the error model at tt, is on the left of the
 model plot in section 8.
@@ -130,8 +130,10 @@ power-down. Settling is judged against the active operating value within
 .. image:: wakeup.png
    :width: 80%
 
-At tt every well sits within 3.8 mV of its operating level 3 ms after
-release, and the supply reads the same 3 ms and 20 ms after release. At
+At tt the three starts from power-down settle in about 1.9 ms and the
+supply reads the same 3 ms and 20 ms after release. The wells then come
+to rest near vcm, about 10 mV from their operating-point level, which
+leakage sets only after seconds. At
 slow_cold and fast_hot no start settles within 5 ms (section 11). At
 slow_cold TA1's replica gates, parked at vdd, take about 1.65 ms to come
 down. At fast_hot the wells' DC level through the nonlinear
@@ -144,21 +146,25 @@ which the wells reach only after about 0.27 s.
 The supply bench reads each block's current at the active operating point
 and in power-down, counted by function: an input stage's current through
 vcm_gen and every bias line count with the block that uses them. The
-figures below come from single runs of the supply bench with the core
-simulated from its extraction (design notes, section 6.2).
+figures below come from the supply bench of the clean-clone CI run of
+commit f0d2cef (schematic core).
 
 ======================================== ============ ===============
 Block                                    Active, tt   Power-down,
                                          (nA)         fast_hot (nA)
 ======================================== ============ ===============
-DDCC1, both stages and its bias          558          0.3
-DDCC2, both stages and its bias          506          0.7
+DDCC1, both stages and its bias          519          0.3
+DDCC2, both stages and its bias          488          0.7
 TA1 at code 11, with the ratio copy      179          0.7
 TA2                                      209          0.7
 vcm_gen                                  10           13.5
 bias, DAC reference and insel            58           0.3
-total                                    1520         16.5
+total                                    1463         16.6
 ======================================== ============ ===============
+
+After release the supply reads 1.404 uA (1.264 uW) 3 ms and 20 ms later,
+4 % below the operating point, because the released wells rest near vcm
+and reach the level that leakage sets only after seconds.
 
 8. Noise
 ========
@@ -168,13 +174,14 @@ analysis in LP+ mode, the worse of the values referred from vo1 and from
 vo2. ngspice gives the zero-biased source junctions no shot noise, so the
 error model adds 4 q Is for each of them; it changes the total by less
 than 1 % at tt and by 5 % at fast_hot. The shares at tt referred from vo2
-are DDCC1 39.5, DDCC2 33.1, TA2 22.0, TA1 19.0, R1 5.8 and vcm_gen
-4.3 uVrms, 59.7 uVrms in all. Channel thermal noise of the DDCC loads
-dominates both DDCCs. The excess noise factor of TA1 is 12.3 and that of
-TA2 13.1 (model, from block runs at tt). The spectrum by block below and
-the pole and THD records beside it come from the error model at tt, fitted
-on block runs of that corner. The curves of this datasheet were drawn by
-``make plots`` from the clean-clone CI run of commit 6493bbe.
+are DDCC1 39.5, DDCC2 33.2, TA2 22.0, TA1 19.0, R1 5.8 and vcm_gen
+0.9 uVrms, 59.6 uVrms in all (clean-clone CI run of commit f0d2cef).
+Channel thermal noise of the DDCC loads dominates both DDCCs. The excess
+noise factor of TA1 is 12.4 and that of TA2 13.1 (model, from block runs
+at tt). The spectrum by block below and the pole and THD records beside
+it come from the error model at tt, fitted on block runs of that corner.
+The curves of this datasheet were drawn by ``make plots`` from the
+clean-clone CI run of commit f0d2cef.
 
 .. image:: noise.png
    :width: 80%
@@ -222,9 +229,10 @@ through LP+, AP+, power-down and LP+ again.
 
 The core (the two DDTAs with their pseudo-resistors and power-down
 switches) is drawn by layout/haapole_core.tcl from the kit's device
-generators. Its bounding box is 2072 by 627 um (1.29 mm2). Each
-bulk-driven device has its own n-well, which holds its pseudo-resistors
-and precharge switch. The DDCC input wells and the TA wells are placed
+generators. Its bounding box is 2095 by 637 um (1.34 mm2). Each
+bulk-driven device has its own n-well, which holds its pseudo-resistors,
+precharge switch and join switch, and each DDCC has its release timer on
+its own rails. The DDCC input wells and the TA wells are placed
 ABBA, the CB capacitors are unit MIM cells alternating between the two
 wells of a DDCC, and the loads, the positive-feedback pair and the TA
 mirrors are interdigitated with a dummy at each end. The core passes the

@@ -683,8 +683,8 @@ of one trim die at slow_cold (sample 5) failed even in its transient
 fallback. Without it the wake-up at tt settles in 1.93 ms, and the ten
 trim dies at slow_cold all run.
 
-The core grows by 3.4 % to about 2101 by 640 um for the hold, and DRC
-and LVS pass. The DDCC margins stay at 66 to 74 degrees at tt, slow_cold
+The core grows to 2095 by 637 um (1.34 mm2, from 2072 by 627 um) for
+the hold, and DRC and LVS pass. The DDCC margins stay at 66 to 74 degrees at tt, slow_cold
 and fast_hot, and power-down at fast_hot is unchanged (16.64 nA).
 
 7.2 Wake-up offset at fast_hot
@@ -716,9 +716,9 @@ and 30 nA).
 
 Attempts on the wake-up row, continued from section 5.8:
 
-4. The release hold of section 7.1: the starts at tt settle in 2.09 ms
-   (1.89 ms before), the wells stay within 3.8 mV of their level, and
-   slow_cold and fast_hot still do not settle.
+4. The release hold of section 7.1: the starts at tt settle in 1.93 ms
+   (1.89 ms before, 2.09 ms with the leakage return), and slow_cold and
+   fast_hot still do not settle.
 5. A 9 pF MIM divider on the reference tap (five units to vdd, four to
    vss), which holds it at 5/9 vdd against the kick and along a supply
    ramp. vcm at slow_cold is now 0.3 mV from its level 5 ms after
