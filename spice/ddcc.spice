@@ -164,7 +164,8 @@ xspn  wn   settled vcm  wn  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as
 * A 1/16 copy of the bias port current discharges the timer node from
 * vdd. It starts with the bias, as the pair gates do, and the gates slew on
 * half the port current, so the two delays track over corners. 0.8 pF
-* gives 0.6 ms at tt and 0.45 ms at fast_hot against 0.3 to 0.4 ms of slew.
+* gives 0.60 ms at tt, 0.40 ms at fast_hot and 0.90 ms at slow_cold, where
+* the gates settle in 0.33 ms at tt and 0.21 ms at fast_hot.
 xtpre timer eni  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtsnk timer bias vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtcap timer vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
