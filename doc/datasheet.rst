@@ -39,11 +39,13 @@ The pins of the analog macro are listed in the following table.
 =========== ========= =====================================================
 Pin         Direction Function
 =========== ========= =====================================================
-vin         input     filter input, referred to vcm
+vin         input     filter input, referred to vcm, 100 mVpp about vcm
+                      for the rows of section 4
 vo1         output    filter output, low impedance
 vo2         output    vo1 times gm2 R1, high impedance
 vcm         output    common-mode rail, 0.55 vdd, for the preamplifier
-iref        input     20 nA PTAT reference current at 27 C
+iref        input     20 nA PTAT reference current at 27 C, not gated in
+                      power-down
 sel[4:1]    input     response select, up to 1.8 V levels
 code[4:0]   input     trim code, up to 1.8 V levels, 11 is the centre
 en          input     high for active, low for power-down
@@ -88,6 +90,12 @@ The corners are tt (0.9 V, 27 C), slow_cold (ss, 0.85 V, 0 C, high R and
 C), fast_hot (ff, 0.95 V, 70 C, low R and C), and sf and fs (0.9 V, 27 C)
 for the trim and drift rows.
 
+The rows hold for an input within 100 mVpp about vcm, the amplitude of the
+THD rows. An input driven beyond that range, for example to a rail by a
+saturated preamplifier, carries the DDCC wells with it through their CBs
+and leaves an offset at vo1 after it returns, which only the
+pseudo-resistors remove, over seconds.
+
 5. Trim
 =======
 
@@ -111,10 +119,11 @@ model plot in section 8.
 6. Power-down and wake-up
 =========================
 
-With en low every bias current is gated and vdd, vcm and every well stay
-up. insel puts every filter input on vcm, switches hold x, vo1 and w1 at
-vcm, the input pair gates are driven to vdd and the wells are precharged
-to vcm. vcm_gen stays on and sinks what the core leaks into the rail.
+With en low every bias current drawn from iref is gated and vdd, vcm and
+every well stay up. The reference current itself keeps flowing into iref
+and is not counted in the power-down supply current. insel puts every
+filter input on vcm, switches hold x, vo1 and w1 at vcm, the input pair
+gates are driven to vdd and the wells are precharged to vcm. vcm_gen stays on and sinks what the core leaks into the rail.
 insel connects the inputs 0.4 to 5 us after release. Each DDCC keeps its
 wells on vcm while its pair gates come down, with its CBs summing on a
 node of their own, and joins that node to the wells when a timer started

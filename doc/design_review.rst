@@ -288,3 +288,9 @@ and none eased a limit. The following table gives them in order.
        to vss; the bench starts from vss and from vdd as well and judges
        settling against the active operating value.
      - wakeup bench, all four starts; wakeup_mismatch
+   * - 27
+     - The datasheet called every bias current gated in power-down, though
+       iref keeps flowing, and gave no input range.
+     - risks integration
+     - Datasheet, sections 2, 4 and 6, state both.
+     - No bench; documents only.
