@@ -123,7 +123,8 @@ With en low every bias current drawn from iref is gated and vdd, vcm and
 every well stay up. The reference current itself keeps flowing into iref
 and is not counted in the power-down supply current. insel puts every
 filter input on vcm, switches hold x, vo1 and w1 at vcm, the input pair
-gates are driven to vdd and the wells are precharged to vcm. vcm_gen stays on and sinks what the core leaks into the rail.
+gates are driven to vdd and the wells are precharged to vcm. vcm_gen
+stays on and sinks what the core leaks into the rail.
 insel connects the inputs 0.4 to 5 us after release. Each DDCC keeps its
 wells on vcm while its pair gates come down, with its CBs summing on a
 node of their own, and joins that node to the wells when a timer started
